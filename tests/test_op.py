@@ -1,0 +1,176 @@
+"""Operating-point runner and its figures."""
+
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+import op
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "op"
+NETLIST = ROOT / "build" / "netlist" / "ohmic_pair.spice"
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+
+
+def read_case(name):
+    return (CASES / name).read_text()
+
+
+# parser
+
+def test_parse_good_output():
+    points = op.parse_output(read_case("good.txt"))
+    assert sorted(points) == [300, 400]
+    assert points[300]["vtop"] == pytest.approx(1.07286)
+    assert points[300]["i_tail"] == pytest.approx(2.14745e-07)
+
+
+@pytest.mark.parametrize("case", ["missing_replica.txt", "garbled_number.txt", "cut_line.txt"])
+def test_parse_bad_output_fails(case):
+    with pytest.raises(op.OpError):
+        op.parse_output(read_case(case))
+
+
+def test_parse_empty_output_fails():
+    with pytest.raises(op.OpError):
+        op.parse_output("Doing analysis at TEMP = 27\n")
+
+
+def test_parse_duplicate_fails():
+    text = read_case("good.txt") + "vtop_vcm300 = 1.1\n"
+    with pytest.raises(op.OpError):
+        op.parse_output(text)
+
+
+def test_parse_nan_fails():
+    text = read_case("good.txt").replace("vs_vcm400 = ", "vs_vcm400 = nan #")
+    with pytest.raises(op.OpError):
+        op.parse_output(text)
+
+
+# replica ratio from the netlist
+
+def test_replica_ratio_from_widths():
+    text = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n"
+            "XMR nd vcm vtop vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=2\n")
+    assert op.replica_ratio(text) == pytest.approx(8.0)
+
+
+def test_replica_ratio_counts_length():
+    text = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n"
+            "XMR nd vcm vtop vtop sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 m=4\n")
+    assert op.replica_ratio(text) == pytest.approx(8.0)
+
+
+def test_replica_ratio_without_replica_fails():
+    with pytest.raises(op.OpError):
+        op.replica_ratio("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n")
+
+
+def test_replica_ratio_without_width_fails():
+    text = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 nf=1 m=16\n"
+            "XMR nd vcm vtop vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=2\n")
+    with pytest.raises(op.OpError):
+        op.replica_ratio(text)
+
+
+# ratio window and lowest common mode
+
+def test_window_edges():
+    assert op.in_window(3.81) and op.in_window(4.19)
+    assert not op.in_window(3.79) and not op.in_window(4.21)
+
+
+def test_floor_all_inside():
+    assert op.lowest_common_mode({100: 3.9, 200: 4.0, 300: 4.1}) == 100
+
+
+def test_floor_just_past_low_edge():
+    assert op.lowest_common_mode({100: 3.79, 200: 3.81, 300: 4.0}) == 200
+
+
+def test_floor_just_past_high_edge():
+    assert op.lowest_common_mode({100: 4.0, 200: 4.21, 300: 4.0}) == 300
+
+
+def test_floor_takes_the_highest_miss_in_both_orders():
+    assert op.lowest_common_mode({100: 3.5, 200: 4.0, 300: 3.7, 400: 4.0}) == 400
+    assert op.lowest_common_mode({100: 3.7, 200: 4.0, 300: 3.5, 400: 4.0}) == 400
+
+
+def test_floor_none_when_top_misses():
+    assert op.lowest_common_mode({100: 4.0, 200: 4.0, 300: 4.3}) is None
+
+
+def test_derive_rejects_dead_bias():
+    point = dict.fromkeys(op.NAMES, 1.0)
+    point["i_replica"] = 0.0
+    with pytest.raises(op.OpError):
+        op.derive(point, 8)
+
+
+# runner failures
+
+def test_unknown_corner_fails(tmp_path):
+    assert op.main(["--netlist", str(NETLIST), "--corners", "nokit_27_1v8", "--out", str(tmp_path)]) == 1
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert op.main(["--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path)]) == 1
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    assert op.main(["--netlist", str(NETLIST), "--corners", "tt_27_1v8", "--out", str(tmp_path)]) == 1
+
+
+def test_broken_netlist_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(NETLIST.read_text().replace("XMNB", "XMNB_missing_model", 1)
+                      .replace("sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 m=33", "no_such_model L=8 W=2", 1))
+    assert op.main(["--netlist", str(broken), "--corners", "tt_27_1v8", "--out", str(tmp_path / "run")]) == 1
+
+
+# hand checks against one simulation at tt
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is not built; run make netlist")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found")
+    corner = next(c for c in op.load_corners() if c["name"] == "tt_27_1v8")
+    out_dir = tmp_path_factory.mktemp("op")
+    points = op.run_corner(corner, NETLIST, out_dir)
+    text = NETLIST.read_text()
+    return op.derive(points[op.DESIGN_VCM_MV], op.replica_ratio(text)), op.device_widths(text), corner
+
+
+def test_replica_current_is_the_folded_difference(typical):
+    # the fold sinks 2 units and sources 1, so the replica carries one unit, iref/4
+    point, _, _ = typical
+    assert point["i_replica"] == pytest.approx(75e-9 / 4, rel=0.05)
+
+
+def test_bias_sink_is_the_mirror_ratio(typical):
+    point, devices, _ = typical
+    units = devices["MNB"][0] / devices["MN0"][0] * 4
+    assert point["i_bsat"] == pytest.approx(75e-9 / 4 * units, rel=0.05)
+
+
+def test_tail_matches_the_ohmic_tail_equation(typical):
+    # 2 I_t y = I_b,sat (1 - y), y = exp(-V_SD/U_T), so I_tail = I_b,sat (1 - y)
+    point, _, corner = typical
+    thermal = BOLTZMANN_OVER_CHARGE * (corner["temp"] + 273.15)
+    y = point["i_bsat"] / (2 * point["i_t"] + point["i_bsat"])
+    assert point["i_tail"] == pytest.approx(point["i_bsat"] * (1 - y), rel=0.15)
+    assert point["vsd_tail"] == pytest.approx(-thermal * math.log(y), rel=0.25)
+
+
+def test_rail_sits_one_source_gate_drop_above_vcm(typical):
+    point, _, _ = typical
+    assert 0.5 < point["vtop"] - 0.3 < 1.0
+    assert point["vtop"] - point["nd"] > 0.1
