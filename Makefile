@@ -4,7 +4,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/ohmic_amp.toml
 NETLIST := build/netlist/ohmic_pair.spice
 
-.PHONY: all netlist layout op test signoff lock clean
+.PHONY: all netlist layout op probes test signoff lock clean
 
 all: netlist layout
 
@@ -14,6 +14,11 @@ include layout/layout.mk
 # operating points of the schematic, all corners
 op: $(NETLIST)
 	$(PYTHON) sim/op.py --netlist $(NETLIST) --report doc/ohmic_pair_op.md
+
+# design probes: the plain follower at ff 85 C 1.8 V, and the rail loop step
+probes: $(NETLIST)
+	cd build && ngspice -b ../sim/probes/plain_fvf.spice | grep ' = '
+	cd build && ngspice -b ../sim/probes/rail_step.spice | grep -E '_mv =|_ratio ='
 
 test: $(NETLIST)
 	$(PYTHON) -m pytest -q tests

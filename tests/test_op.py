@@ -65,6 +65,16 @@ def test_replica_ratio_counts_length():
     assert op.replica_ratio(text) == pytest.approx(8.0)
 
 
+def test_replica_ratio_reads_continuation_lines():
+    text = (CASES / "continued.spice").read_text()
+    assert op.replica_ratio(text) == pytest.approx(8.0)
+
+
+def test_continuation_before_any_card_fails():
+    with pytest.raises(op.OpError):
+        op.device_widths("+ m=16\n")
+
+
 def test_replica_ratio_without_replica_fails():
     with pytest.raises(op.OpError):
         op.replica_ratio("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n")

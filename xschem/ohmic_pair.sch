@@ -4,115 +4,121 @@ K {}
 V {}
 S {}
 E {}
-N 400 -960 440 -960 {}
-N 440 -960 720 -960 {}
-N 720 -960 1020 -960 {}
-N 1020 -960 1220 -960 {}
-N 440 -910 440 -960 {}
-N 720 -910 720 -960 {}
-N 1020 -910 1020 -960 {}
-N 1220 -1030 1220 -960 {}
-N 1220 -1090 1220 -1130 {}
-N 1220 -1060 1190 -1060 {}
-N 440 -880 410 -880 {}
-N 720 -880 750 -880 {}
-N 1020 -880 1050 -880 {}
-N 600 -740 630 -740 {}
-N 840 -740 810 -740 {}
-N 480 -880 540 -880 {}
-N 540 -880 680 -880 {}
-N 440 -850 440 -820 {}
-N 440 -820 540 -820 {}
-N 540 -820 540 -880 {}
-N 440 -820 440 -790 {}
-N 720 -850 720 -800 {}
-N 600 -800 720 -800 {}
-N 720 -800 840 -800 {}
-N 600 -800 600 -770 {}
-N 840 -800 840 -770 {}
-N 560 -740 530 -740 {}
-N 880 -740 910 -740 {}
-N 600 -710 600 -670 {}
-N 840 -710 840 -670 {}
-N 980 -880 950 -880 {}
-N 1020 -850 1020 -810 {}
-N 1260 -1060 1460 -1060 {}
-N 1460 -1060 1460 -760 {}
-N 1460 -760 1520 -760 {}
-N 1560 -790 1560 -760 {}
-N 1560 -760 1560 -730 {}
-N 1560 -730 1560 -700 {}
-N 240 -540 280 -540 {}
-N 280 -540 520 -540 {}
-N 280 -490 280 -540 {}
-N 520 -490 520 -540 {}
-N 280 -460 250 -460 {}
-N 520 -460 550 -460 {}
-N 1320 -460 1350 -460 {}
-N 1320 -490 1320 -530 {}
-N 320 -460 340 -460 {}
-N 340 -460 480 -460 {}
-N 280 -430 280 -400 {}
-N 280 -400 340 -400 {}
-N 340 -400 340 -460 {}
-N 280 -400 250 -400 {}
-N 1280 -460 1250 -460 {}
-N 520 -430 520 -400 {}
-N 520 -400 520 -370 {}
-N 480 -340 460 -340 {}
-N 460 -340 460 -400 {}
-N 460 -400 520 -400 {}
-N 520 -400 560 -400 {}
-N 520 -310 520 -290 {}
-N 520 -290 520 -270 {}
-N 480 -240 460 -240 {}
-N 460 -240 460 -290 {}
-N 460 -290 520 -290 {}
-N 520 -290 560 -290 {}
-N 520 -340 550 -340 {}
-N 520 -240 550 -240 {}
-N 520 -210 520 -190 {}
-N 1320 -430 1320 -400 {}
-N 1320 -400 1320 -370 {}
-N 1320 -400 1460 -400 {}
-N 1460 -760 1460 -400 {}
-N 1280 -340 1250 -340 {}
-N 1320 -340 1350 -340 {}
-N 80 -80 60 -80 {}
-N 60 -80 60 -140 {}
-N 240 -80 220 -80 {}
-N 220 -80 220 -140 {}
-N 680 -80 660 -80 {}
-N 660 -80 660 -140 {}
-N 1280 -80 1260 -80 {}
-N 1260 -80 1260 -140 {}
-N 60 -140 120 -140 {}
-N 120 -140 220 -140 {}
-N 220 -140 660 -140 {}
-N 660 -140 1260 -140 {}
-N 120 -110 120 -140 {}
-N 120 -140 120 -180 {}
-N 280 -370 280 -400 {}
-N 240 -340 210 -340 {}
-N 280 -340 310 -340 {}
-N 280 -310 280 -260 {}
-N 280 -260 280 -110 {}
-N 280 -260 310 -260 {}
-N 1320 -310 1320 -280 {}
-N 1320 -280 1320 -110 {}
-N 1320 -280 1360 -280 {}
-N 80 -20 120 -20 {}
-N 120 -20 280 -20 {}
-N 280 -20 720 -20 {}
-N 720 -20 1320 -20 {}
-N 120 -50 120 -20 {}
-N 120 -80 150 -80 {}
-N 280 -50 280 -20 {}
-N 280 -80 310 -80 {}
-N 720 -50 720 -20 {}
-N 720 -80 750 -80 {}
-N 1320 -50 1320 -20 {}
-N 1320 -80 1350 -80 {}
+T {pFET core, n-well on vtop} 560 -1040 0 0 0.4 0.4 {}
+T {rail driver} 1120 -1180 0 0 0.4 0.4 {}
+T {rail loop compensation} 1500 -860 0 0 0.4 0.4 {}
+T {pFET sources, n-well on vdd} 240 -640 0 0 0.4 0.4 {}
+T {folded common-gate stage} 1000 -640 0 0 0.4 0.4 {}
+T {nFET mirror from iref} 40 20 0 0 0.4 0.4 {}
+N 400 -960 440 -960 {lab=vtop}
+N 440 -960 720 -960 {lab=vtop}
+N 720 -960 1020 -960 {lab=vtop}
+N 1020 -960 1220 -960 {lab=vtop}
+N 440 -960 440 -910 {lab=vtop}
+N 720 -960 720 -910 {lab=vtop}
+N 1020 -960 1020 -910 {lab=vtop}
+N 1220 -1030 1220 -960 {lab=vtop}
+N 1220 -1130 1220 -1090 {lab=vdd}
+N 1190 -1060 1220 -1060 {lab=vdd}
+N 410 -880 440 -880 {lab=vtop}
+N 720 -880 750 -880 {lab=vtop}
+N 1020 -880 1050 -880 {lab=vtop}
+N 600 -740 630 -740 {lab=vtop}
+N 810 -740 840 -740 {lab=vtop}
+N 480 -880 540 -880 {lab=vb}
+N 540 -880 680 -880 {lab=vb}
+N 440 -850 440 -820 {lab=vb}
+N 440 -820 540 -820 {lab=vb}
+N 540 -880 540 -820 {lab=vb}
+N 440 -820 440 -790 {lab=vb}
+N 720 -850 720 -800 {lab=vs}
+N 600 -800 720 -800 {lab=vs}
+N 720 -800 840 -800 {lab=vs}
+N 600 -800 600 -770 {lab=vs}
+N 840 -800 840 -770 {lab=vs}
+N 530 -740 560 -740 {lab=inp}
+N 880 -740 910 -740 {lab=inn}
+N 600 -710 600 -670 {lab=outp}
+N 840 -710 840 -670 {lab=outn}
+N 950 -880 980 -880 {lab=vcm}
+N 1020 -850 1020 -810 {lab=nd}
+N 1260 -1060 1460 -1060 {lab=ng}
+N 1460 -1060 1460 -760 {lab=ng}
+N 1460 -760 1520 -760 {lab=ng}
+N 1560 -790 1560 -760 {lab=vss}
+N 1560 -760 1560 -730 {lab=vss}
+N 1560 -730 1560 -700 {lab=vss}
+N 240 -540 280 -540 {lab=vdd}
+N 280 -540 520 -540 {lab=vdd}
+N 280 -540 280 -490 {lab=vdd}
+N 520 -540 520 -490 {lab=vdd}
+N 250 -460 280 -460 {lab=vdd}
+N 520 -460 550 -460 {lab=vdd}
+N 1320 -460 1350 -460 {lab=vdd}
+N 1320 -530 1320 -490 {lab=vdd}
+N 320 -460 340 -460 {lab=vbp}
+N 340 -460 480 -460 {lab=vbp}
+N 280 -430 280 -400 {lab=vbp}
+N 280 -400 340 -400 {lab=vbp}
+N 340 -460 340 -400 {lab=vbp}
+N 250 -400 280 -400 {lab=vbp}
+N 1250 -460 1280 -460 {lab=vbp}
+N 520 -430 520 -400 {lab=vbn}
+N 520 -400 520 -370 {lab=vbn}
+N 460 -340 480 -340 {lab=vbn}
+N 460 -400 460 -340 {lab=vbn}
+N 460 -400 520 -400 {lab=vbn}
+N 520 -400 560 -400 {lab=vbn}
+N 520 -310 520 -290 {lab=nx}
+N 520 -290 520 -270 {lab=nx}
+N 460 -240 480 -240 {lab=nx}
+N 460 -290 460 -240 {lab=nx}
+N 460 -290 520 -290 {lab=nx}
+N 520 -290 560 -290 {lab=nx}
+N 520 -340 550 -340 {lab=vss}
+N 520 -240 550 -240 {lab=vss}
+N 520 -210 520 -190 {lab=vss}
+N 1320 -430 1320 -400 {lab=ng}
+N 1320 -400 1320 -370 {lab=ng}
+N 1320 -400 1460 -400 {lab=ng}
+N 1460 -760 1460 -400 {lab=ng}
+N 1250 -340 1280 -340 {lab=vbn}
+N 1320 -340 1350 -340 {lab=vss}
+N 60 -80 80 -80 {lab=iref}
+N 60 -140 60 -80 {lab=iref}
+N 220 -80 240 -80 {lab=iref}
+N 220 -140 220 -80 {lab=iref}
+N 760 -80 780 -80 {lab=iref}
+N 760 -140 760 -80 {lab=iref}
+N 1260 -80 1280 -80 {lab=iref}
+N 1260 -140 1260 -80 {lab=iref}
+N 60 -140 120 -140 {lab=iref}
+N 120 -140 220 -140 {lab=iref}
+N 220 -140 760 -140 {lab=iref}
+N 760 -140 1260 -140 {lab=iref}
+N 120 -140 120 -110 {lab=iref}
+N 120 -180 120 -140 {lab=iref}
+N 280 -400 280 -370 {lab=vbp}
+N 210 -340 240 -340 {lab=vbn}
+N 280 -340 310 -340 {lab=vss}
+N 280 -310 280 -260 {lab=np}
+N 280 -260 280 -110 {lab=np}
+N 280 -260 310 -260 {lab=np}
+N 1320 -310 1320 -280 {lab=nd}
+N 1320 -280 1320 -110 {lab=nd}
+N 1320 -280 1360 -280 {lab=nd}
+N 80 -20 120 -20 {lab=vss}
+N 120 -20 280 -20 {lab=vss}
+N 280 -20 820 -20 {lab=vss}
+N 820 -20 1320 -20 {lab=vss}
+N 120 -50 120 -20 {lab=vss}
+N 120 -80 150 -80 {lab=vss}
+N 280 -50 280 -20 {lab=vss}
+N 280 -80 310 -80 {lab=vss}
+N 820 -50 820 -20 {lab=vss}
+N 820 -80 850 -80 {lab=vss}
+N 1320 -50 1320 -20 {lab=vss}
+N 1320 -80 1350 -80 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -880 0 1 {name=MD
 L=2
 W=20
@@ -323,7 +329,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 700 -80 0 0 {name=MNB
+C {sky130_fd_pr/nfet_01v8.sym} 800 -80 0 0 {name=MNB
 L=8
 W=2
 nf=1
@@ -402,17 +408,17 @@ C {devices/lab_pin.sym} 210 -340 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 310 -340 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 310 -260 0 1 {name=l36 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 1360 -280 0 1 {name=l37 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 720 -110 0 1 {name=l38 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 820 -110 0 1 {name=l38 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 80 -20 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 150 -80 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 310 -80 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 750 -80 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 850 -80 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1350 -80 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/iopin.sym} -160 -1160 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -160 -1120 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -200 -1080 0 0 {name=p3 lab=inp}
-C {devices/ipin.sym} -200 -1040 0 0 {name=p4 lab=inn}
-C {devices/ipin.sym} -200 -1000 0 0 {name=p5 lab=vcm}
-C {devices/ipin.sym} -200 -960 0 0 {name=p6 lab=iref}
-C {devices/opin.sym} -160 -920 0 0 {name=p7 lab=outp}
-C {devices/opin.sym} -160 -880 0 0 {name=p8 lab=outn}
+C {devices/iopin.sym} 160 -1160 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 160 -1120 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 120 -1080 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} 120 -1040 0 0 {name=p4 lab=inn}
+C {devices/ipin.sym} 120 -1000 0 0 {name=p5 lab=vcm}
+C {devices/ipin.sym} 120 -960 0 0 {name=p6 lab=iref}
+C {devices/opin.sym} 160 -920 0 0 {name=p7 lab=outp}
+C {devices/opin.sym} 160 -880 0 0 {name=p8 lab=outn}

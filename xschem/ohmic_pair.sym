@@ -9,8 +9,8 @@ S {}
 E {}
 L 4 -80 -80 80 -80 {}
 L 4 80 -80 80 80 {}
-L 4 80 80 -80 80 {}
-L 4 -80 80 -80 -80 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -80 -80 80 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
 L 4 -100 -60 -80 -60 {}

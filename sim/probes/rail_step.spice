@@ -1,0 +1,32 @@
+* rail loop step response
+* A 50 nA step into vtop at 10 us; the settling shows the damping of the
+* MR, MC, MV loop with the compensation capacitor MCC in place.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include netlist/ohmic_pair.spice
+.temp 27
+.param vdd=1.8
+
+xdut vdd 0 inp inn vcm outp outn iref ohmic_pair
+vdd vdd 0 {vdd}
+iref vdd iref 75n
+vcm vcm 0 0.3
+vinp inp 0 0.3
+vinn inn 0 0.3
+voutp outp 0 0
+voutn outn 0 0
+istep 0 xdut.vtop pulse(0 50n 10u 10n 10n 20u 100u)
+
+.control
+tran 5n 30u
+meas tran vtop_before find v(xdut.vtop) at=9.9u
+meas tran vtop_peak max v(xdut.vtop) from=10u to=30u
+meas tran vtop_end find v(xdut.vtop) at=29.9u
+meas tran vtop_dip min v(xdut.vtop) from=11u to=30u
+let peak_mv = 1000 * (vtop_peak - vtop_end)
+let undershoot_ratio = (vtop_end - vtop_dip) / (vtop_peak - vtop_end)
+echo "peak_excursion_mv = $&peak_mv"
+echo "undershoot_ratio = $&undershoot_ratio"
+.endc
+
+.end

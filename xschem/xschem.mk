@@ -1,0 +1,27 @@
+# xschem netlists
+
+PDK_ROOT ?= /opt/pdk
+XSCHEM ?= xschem
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_CELLS := ohmic_pair
+
+# xschem exits 1 without a netlist when it cannot create ~/.xschem, as with
+# the empty HOME of CI, so it runs with a home folder under build/.
+XSCHEM_HOME := $(abspath build/xschem/home)
+
+.PHONY: netlist
+netlist: $(XSCHEM_CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschem.mk
+	@echo "xschem: netlist $*"
+	@rm -f $@
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+
+# write the top level as a plain .subckt
+	HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 0' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+
+# fail on a missing subcircuit or on top-level code
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem: no .subckt $* in $@"; rm -f $@; exit 1; }
+	@! grep -qi '^\.\(include\|lib\|end\)\b' $@ || { echo "xschem: top-level code in $@"; rm -f $@; exit 1; }

@@ -1,0 +1,43 @@
+# probias-sizer
+
+probias-sizer sizes subthreshold amplifiers whose input pair is linearized by an ohmic-region tail. It is proved on a rail-to-rail class-AB amplifier in SKY130 (`ohmic_amp`), built around the ohmic-biased pFET pair `ohmic_pair`. Only `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1` are used inside the block.
+
+The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl script and signed off by `signoff`. Its pins, sizes and operating points are in [doc/ohmic_pair.md](doc/ohmic_pair.md).
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every netlist and layout from source with the default specification, into `build/` |
+| `make test` | runs the tests |
+| `make op` | runs the operating point of the schematic at all 13 corners and writes `doc/ohmic_pair_op.md` |
+| `make signoff` | builds, then runs `signoff run signoff/ohmic_amp.toml` |
+
+`.ci/run` installs what the project uses (Debian packages and a Python virtual environment in `.venv`), runs `make` and `make test`, runs the whole sign-off and prints `signoff/pending`.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification over corners and mismatch, and the fault runs |
+| xschem | schematics and netlists, with the kit's symbols |
+| Magic | layout, with the kit's device generators |
+| netgen, KLayout | LVS and DRC inside `signoff` |
+| ngspice | operating points and testbenches |
+| Python 3.11 with pytest | the operating-point runner and the tests |
+| SKY130A under `$PDK_ROOT` | models, symbols and technology files |
+
+`signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists every figure not yet met and every part of the plan not yet built. CI prints that list.
+
+CACE is not yet used. The datasheet will be made by CACE from PyPI, or by the plain ngspice decks where CACE fails, and that part will say which.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | schematics and symbols |
+| `layout/` | Magic Tcl layout generators |
+| `sim/` | the operating-point deck and its runner |
+| `signoff/` | sign-off configuration, the copy of the locked specification and the pending list |
+| `doc/` | user guide and design review table |
+| `tests/` | tests; own inputs in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
