@@ -15,10 +15,12 @@ include layout/layout.mk
 op: $(NETLIST)
 	$(PYTHON) sim/op.py --netlist $(NETLIST) --report doc/ohmic_pair_op.md
 
-# design probes: the plain follower at ff 85 C 1.8 V, and the rail loop step
+# design probes: the plain follower at ff 85 C 1.8 V and tt, and the rail loop step
+# at five corners; each run gets a folder with its corner lines
+PROBE_STEP_CORNERS := tt_27_1v8 ss_m40_1v5 ff_85_1v8 ff_m40_1v5 ss_85_1v5
 probes: $(NETLIST)
-	cd build && ngspice -b ../sim/probes/plain_fvf.spice | grep ' = '
-	cd build && ngspice -b ../sim/probes/rail_step.spice | grep -E '_mv =|_ratio ='
+	@for corner in ff_85_1v8 tt_27_1v8; do sh sim/probes/run.sh plain_fvf $$corner $(NETLIST) || exit 1; done
+	@for corner in $(PROBE_STEP_CORNERS); do sh sim/probes/run.sh rail_step $$corner $(NETLIST) || exit 1; done
 
 test: $(NETLIST)
 	$(PYTHON) -m pytest -q tests

@@ -14,4 +14,4 @@ build/layout/%.gds: layout/%.tcl layout/layout.mk
 	@mkdir -p $(@D) build/layout/work
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.out 2>&1 || { tail -20 build/layout/$*.out; exit 1; }
 	@test -s $@ || { echo "magic: no GDS for $*"; tail -20 build/layout/$*.out; exit 1; }
-	@grep -E '^ohmic_pair:|^$*:' build/layout/$*.out || true
+	@grep -E '^$*:|^  row' build/layout/$*.out || true

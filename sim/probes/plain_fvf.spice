@@ -3,9 +3,7 @@
 * the gate of MV directly, as in the first plan, with one mirror unit as its sink.
 * MV is 20/1 um, the size first tried for the plain follower.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.temp 85
-.param vdd=1.8
+.include corner.spice
 
 .subckt plain_fvf vdd vss inp inn vcm outp outn iref
 XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16

@@ -2,10 +2,8 @@
 * A 50 nA step into vtop at 10 us; the settling shows the damping of the
 * MR, MC, MV loop with the compensation capacitor MCC in place.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include netlist/ohmic_pair.spice
-.temp 27
-.param vdd=1.8
+.include corner.spice
+.include ohmic_pair.spice
 
 xdut vdd 0 inp inn vcm outp outn iref ohmic_pair
 vdd vdd 0 {vdd}

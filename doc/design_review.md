@@ -7,7 +7,7 @@ Each finding of the design review of the plan, and each case of the later review
 | ID | Finding | Where it is handled | Test or run | State |
 |---|---|---|---|---|
 | DR1 | fixed current on the pair rail breaks maximal flatness | the rail is driven by the replica MR through a folded follower to MV, and the sinks are fixed mirror currents | replica-current drift in the linrange testbench | not built yet |
-| DR3 | tail bias node runs out of headroom at the lowest common mode | MT and MD are twice the pair's W/L, so `vb` sits about 30 mV under V_CM | `make op` reports the lowest common mode at every corner (150 mV in the run of 2026-12-23); linrange run at that floor | operating point done, linrange not built yet |
+| DR3 | tail bias node runs out of headroom at the lowest common mode | MT and MD are twice the pair's W/L (S_D/S_R = 16 with k = 8), so `vb` sits about 30 mV under V_CM, and the pin table of `doc/ohmic_pair.md` states the 150 mV floor | `make op` reports the lowest common mode at every corner (150 mV in the run of 2026-12-23); linrange run at that floor | operating point done, linrange not built yet |
 | DR9 | wildcard pending row hides regressions | `signoff/pending` holds one row for each failing item, and the locked `ohmic_amp:*` row is replaced by them | `signoff run`, which fails a missed item that has no row | in place |
 
 The other findings (DR2, DR4 to DR8 and DR10 to DR14) concern parts that are not built yet.
