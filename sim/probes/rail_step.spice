@@ -23,8 +23,11 @@ meas tran vtop_end find v(xdut.vtop) at=29.9u
 meas tran vtop_dip min v(xdut.vtop) from=11u to=30u
 let peak_mv = 1000 * (vtop_peak - vtop_end)
 let undershoot_ratio = (vtop_end - vtop_dip) / (vtop_peak - vtop_end)
+let settle_mv = 1000 * (vtop_end - vtop_before)
 echo "peak_excursion_mv = $&peak_mv"
 echo "undershoot_ratio = $&undershoot_ratio"
+echo "settle_mv = $&settle_mv"
+wrdata rail_step_vtop.txt v(xdut.vtop)
 .endc
 
 .end

@@ -96,7 +96,7 @@ The `rail` testbench (`sim/benches/rail.spice`) holds MR's V_SD and the tail's q
 | ff −40 °C 1.5 V | 6.71 | 0.028 |
 | ss 85 °C 1.5 V | 7.34 | 0.064 |
 
-These come from the `make probes` run of 2026-12-23. The same probe on a copy of the netlist without MCC, run on the same day, gave a 376 mV excursion and an undershoot of 0.62 of the peak at tt 27 °C, and a rail that did not settle at ss −40 °C 1.5 V.
+These come from the `make probes` run of 2026-12-23. `make test` recomputes the tt figures from the probe's waveform, and checks that the peak lies between half and all of 50 nA times the largest impedance of `vtop` from an ac run of the same bias (225 kΩ, so 11.3 mV, at tt). The same probe on a copy of the netlist without MCC, run on the same day, gave a 376 mV excursion and an undershoot of 0.62 of the peak at tt 27 °C, and a rail that did not settle at ss −40 °C 1.5 V.
 
 ## Layout
 
