@@ -184,3 +184,14 @@ def test_rail_sits_one_source_gate_drop_above_vcm(typical):
     point, _, _ = typical
     assert 0.5 < point["vtop"] - 0.3 < 1.0
     assert point["vtop"] - point["nd"] > 0.1
+
+
+def test_tail_gate_sits_below_vcm_by_the_size_ratio(typical):
+    # vb - vcm = (U_T/kappa) ln(S_D I_R / (S_R I_b,sat)), with kappa between 0.4 and 0.9
+    point, devices, corner = typical
+    thermal = BOLTZMANN_OVER_CHARGE * (corner["temp"] + 273.15)
+    ratio_d = devices["MD"][0] / devices["MD"][1]
+    ratio_r = devices["MR"][0] / devices["MR"][1]
+    drop = thermal * math.log(ratio_d * point["i_replica"] / (ratio_r * point["i_bsat"]))
+    offset = point["vb"] - 0.3
+    assert drop / 0.4 <= offset <= drop / 0.9
