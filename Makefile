@@ -18,9 +18,10 @@ op: $(NETLIST)
 # design probes: the plain follower at ff 85 C 1.8 V and tt, and the rail loop step
 # at five corners; each run gets a folder with its corner lines
 PROBE_STEP_CORNERS := tt_27_1v8 ss_m40_1v5 ff_85_1v8 ff_m40_1v5 ss_85_1v5
-probes: $(NETLIST)
-	@for corner in ff_85_1v8 tt_27_1v8; do sh sim/probes/run.sh plain_fvf $$corner $(NETLIST) || exit 1; done
-	@for corner in $(PROBE_STEP_CORNERS); do sh sim/probes/run.sh rail_step $$corner $(NETLIST) || exit 1; done
+PROBE_NETLIST ?= $(NETLIST)
+probes: $(PROBE_NETLIST)
+	@for corner in ff_85_1v8 tt_27_1v8; do sh sim/probes/run.sh plain_fvf $$corner $(PROBE_NETLIST) || exit 1; done
+	@for corner in $(PROBE_STEP_CORNERS); do sh sim/probes/run.sh rail_step $$corner $(PROBE_NETLIST) || exit 1; done
 
 test: $(NETLIST)
 	$(PYTHON) -m pytest -q tests

@@ -86,17 +86,19 @@ I_b,sat/I_t lies between 3.915 (ss −40 °C 1.5 V) and 4.061 (ff 85 °C 1.5 V) 
 
 The `rail` testbench (`sim/benches/rail.spice`) holds MR's V_SD and the tail's quiescent share on the extracted cell at all 13 corners, at V_CM of 0.15 V and 0.4 V. In the `signoff run` of 2026-12-23 the least V_SD of MR was 353.6 mV (ss 85 °C 1.8 V, V_CM 0.15 V, at least 100 mV asked), and the largest tail share was 0.377 of 33u (ss −40 °C 1.5 V, V_CM 0.4 V, at most 0.45 asked).
 
-`make probes` runs two probes on the schematic. The plain follower of the plan leaves MR 9.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.74 of I_b,sat, against 184 mV and 0.37 at tt 27 °C. The step probe sinks a 50 nA step from `vtop` and measures the rail's settling.
+`make probes` runs two probes on the schematic. The plain follower of the plan leaves MR 9.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.74 of I_b,sat, against 184 mV and 0.37 at tt 27 °C. The step probe injects a 50 nA step into `vtop` and measures the rail's settling.
 
-| Corner | Peak excursion (mV) | Undershoot over peak |
-|---|---|---|
-| tt 27 °C 1.8 V | 7.13 | 0.048 |
-| ss −40 °C 1.5 V | 6.45 | 0.032 |
-| ff 85 °C 1.8 V | 7.58 | 0.064 |
-| ff −40 °C 1.5 V | 6.71 | 0.028 |
-| ss 85 °C 1.5 V | 7.34 | 0.064 |
+| Corner | Peak (mV), schematic | Undershoot, schematic | Peak (mV), extracted | Undershoot, extracted |
+|---|---|---|---|---|
+| tt 27 °C 1.8 V | 7.13 | 0.048 | 6.60 | 0.101 |
+| ss −40 °C 1.5 V | 6.45 | 0.032 | 5.97 | 0.077 |
+| ff 85 °C 1.8 V | 7.58 | 0.064 | 7.03 | 0.123 |
+| ff −40 °C 1.5 V | 6.71 | 0.028 | 6.21 | 0.073 |
+| ss 85 °C 1.5 V | 7.34 | 0.064 | 6.82 | 0.121 |
 
-These come from the `make probes` run of 2026-12-23. `make test` recomputes the tt figures from the probe's waveform, and checks that the peak lies between half and all of 50 nA times the largest impedance of `vtop` from an ac run of the same bias (225 kΩ, so 11.3 mV, at tt). The same probe on a copy of the netlist without MCC, run on the same day, gave a 376 mV excursion and an undershoot of 0.62 of the peak at tt 27 °C, and a rail that did not settle at ss −40 °C 1.5 V.
+The undershoot is the dip below the final value over the peak above it. On the extracted netlist it is two to two and a half times as large, and at most 0.123 of the peak at the corners run.
+
+These come from the `make probes` runs of 2026-12-23, on the schematic netlist and, with `PROBE_NETLIST=build/signoff/ohmic_amp/netlists/ohmic_pair.spice`, on the netlist that `signoff run` extracted. `make test` recomputes the tt figures from the probe's waveform, and checks that the peak lies between half and all of 50 nA times the largest impedance of `vtop` from an ac run of the same bias (225 kΩ, so 11.3 mV, at tt). The same probe on a copy of the netlist without MCC, run on the same day, gave a 376 mV excursion and an undershoot of 0.62 of the peak at tt 27 °C, and a rail that did not settle at ss −40 °C 1.5 V.
 
 ## Layout
 
