@@ -11,7 +11,7 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/layout.mk
 	@echo "magic: layout $*"
 	@rm -f $@
-	@mkdir -p $(@D) build/layout/work
+	@mkdir -p $(@D)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.out 2>&1 || { tail -20 build/layout/$*.out; exit 1; }
 	@test -s $@ || { echo "magic: no GDS for $*"; tail -20 build/layout/$*.out; exit 1; }
 	@grep -E '^$*:|^  row' build/layout/$*.out || true

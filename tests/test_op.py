@@ -2,7 +2,6 @@
 
 import math
 import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -147,15 +146,11 @@ def test_broken_netlist_fails(tmp_path):
 # hand checks against one simulation at tt
 
 @pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is not built; run make netlist")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not found")
+def typical(tmp_path_factory, simulation_netlist):
     corner = next(c for c in op.load_corners() if c["name"] == "tt_27_1v8")
     out_dir = tmp_path_factory.mktemp("op")
-    points = op.run_corner(corner, NETLIST, out_dir)
-    text = NETLIST.read_text()
+    points = op.run_corner(corner, simulation_netlist, out_dir)
+    text = simulation_netlist.read_text()
     return op.derive(points[op.DESIGN_VCM_MV], op.replica_ratio(text)), op.device_widths(text), corner
 
 

@@ -30,15 +30,11 @@ def figures(stdout):
 
 
 @pytest.fixture(scope="module")
-def step_run(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is not built; run make netlist")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not found")
+def step_run(tmp_path_factory, simulation_netlist):
     work = tmp_path_factory.mktemp("probe")
     (work / "sim").symlink_to(ROOT / "sim")
     print("probes: rail step at tt_27_1v8", flush=True)
-    result = run_probe("rail_step", "tt_27_1v8", NETLIST, work)
+    result = run_probe("rail_step", "tt_27_1v8", simulation_netlist, work)
     assert result.returncode == 0, result.stdout + result.stderr
     return figures(result.stdout), work / "build" / "probes" / "rail_step" / "tt_27_1v8"
 
