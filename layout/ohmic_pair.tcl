@@ -1,25 +1,27 @@
 # ohmic_pair layout
 
 # Device table: name type W L units drain gate source bulk
+# A MIM holds its top plate in the drain column and its bottom plate in the source column
 set device_table {
     {XM1  pfet 20   2    16 outp inp  vs   vtop}
     {XM2  pfet 20   2    16 outn inn  vs   vtop}
     {XMT  pfet 20   2    32 vs   vb   vtop vtop}
     {XMD  pfet 20   2    32 vb   vb   vtop vtop}
-    {XMR  pfet 20   2    2  nd   vcm  vtop vtop}
+    {XMR  pfet 20   2    16 nd   vcm  vtop vtop}
     {XMV  pfet 20   0.25 10 vtop ng   vdd  vdd}
     {XMPD pfet 2    8    1  vbp  vbp  vdd  vdd}
     {XMPL pfet 2    8    1  ng   vbp  vdd  vdd}
     {XMPB pfet 2    8    1  vbn  vbp  vdd  vdd}
     {XMC  nfet 8    1    1  ng   vbn  nd   vss}
     {XMB  nfet 8    1    1  vbn  vbn  nx   vss}
-    {XMX  nfet 2    8    1  nx   nx   vss  vss}
+    {XMX  nfet 8    1    1  nx   nx   vss  vss}
     {XMK  nfet 8    1    1  vbp  vbn  np   vss}
+    {XMS  nfet 1    4    1  vdd  vbp  vbn  vss}
     {XMN0 nfet 2    8    4  iref iref vss  vss}
     {XMNP nfet 2    8    1  np   iref vss  vss}
-    {XMNF nfet 2    8    2  nd   iref vss  vss}
+    {XMNF nfet 2    8    9  nd   iref vss  vss}
     {XMNB nfet 2    8    33 vb   iref vss  vss}
-    {XMCC nfet 10   8    3  vss  ng   vss  vss}
+    {XCM  mim  40   40   1  ng   -    vtop -}
 }
 set cell_name ohmic_pair
 set gds_path build/layout/ohmic_pair.gds
@@ -70,6 +72,12 @@ proc draw_via2 {x y} {
 proc draw_via12 {x y} {
     draw_via1 $x $y
     draw_via2 $x $y
+}
+
+proc draw_via3 {x y} {
+    draw_square m3 $x $y 0.3
+    draw_square m4 $x $y 0.3
+    draw_square via3 $x $y 0.16
 }
 
 # Vertical m1 line from a terminal to a track, with the via on the track
@@ -150,6 +158,38 @@ proc make_device {type w l nf args} {
             poly_cont [dict get $rules $type poly_cont]]
 }
 
+# MIM capacitor cell from the kit generator, measured by its capm
+proc make_capacitor {w l} {
+    global cell_name
+    # The generator clamps w and l to wmax and lmax, which default to 30 um
+    set params [dict create w $w l $l wmax $w lmax $l nx 1 ny 1]
+    box values 0 0 0 0
+    set inst [magic::gencell_create sky130_fd_pr__cap_mim_m3_1 sky130 $params]
+    set cell [instance list celldef $inst]
+    select cell $inst
+    delete
+    load $cell
+    select top cell
+    select area mimcap
+    lassign [select bbox] cx1 cy1 cx2 cy2
+    select clear
+    load $cell_name
+    set scale 0.005
+    return [dict create cell $cell cx1 [expr {$cx1 * $scale}] cy1 [expr {$cy1 * $scale}] \
+            cx2 [expr {$cx2 * $scale}] cy2 [expr {$cy2 * $scale}]]
+}
+
+# Place a capacitor so that its capm top-left corner lands on x_left y_top;
+# returns the capm box in the top cell
+proc place_capacitor {info x_left y_top} {
+    set ox [expr {$x_left - [dict get $info cx1]}]
+    set oy [expr {$y_top - [dict get $info cy2]}]
+    box values 0 0 0 0
+    getcell [dict get $info cell] 0 child 0 0 parent [to_um $ox] [to_um $oy]
+    return [list $x_left [expr {$oy + [dict get $info cy1]}] \
+            [expr {$ox + [dict get $info cx2]}] $y_top]
+}
+
 # Place a device so that its diffusion top-left corner (orientation 0)
 # lands on x_left y_top; returns the terminal geometry in the top cell
 proc place_device {info x_left y_top {orient 0}} {
@@ -187,28 +227,27 @@ foreach name {XM1 XM2 XMT XMD XMR} {
         error "core devices must share one unit size"
     }
 }
-foreach name {XM1 XM2 XMT XMD} {
+foreach name {XM1 XM2 XMT XMD XMR} {
     if {[dev_get $name units] % 4 != 0} {
         error "$name: core unit count must be a multiple of 4"
     }
 }
-if {[dev_get XMR units] != 2} {
-    error "XMR: the array centre holds exactly two units"
-}
 
 # Spread the half-row units evenly (largest remainder first)
+set core_names {XMT XMD XM1 XM2 XMR}
 set half_counts [dict create]
 set half_total 0
-foreach name {XMT XMD XM1 XM2} {
+foreach name $core_names {
     dict set half_counts $name [expr {[dev_get $name units] / 4}]
     incr half_total [dict get $half_counts $name]
 }
-set placed [dict create XMT 0 XMD 0 XM1 0 XM2 0]
+set placed [dict create]
+foreach name $core_names {dict set placed $name 0}
 set half_row {}
 for {set p 0} {$p < $half_total} {incr p} {
     set best ""
     set best_lag -1e9
-    foreach name {XMT XMD XM1 XM2} {
+    foreach name $core_names {
         set target [expr {double([dict get $half_counts $name]) * ($p + 1) / $half_total}]
         set lag [expr {$target - [dict get $placed $name]}]
         if {$lag > $best_lag + 1e-9} {
@@ -219,7 +258,7 @@ for {set p 0} {$p < $half_total} {incr p} {
     lappend half_row $best
     dict incr placed $best
 }
-set row0 [concat DUMMY $half_row XMR [lreverse $half_row] DUMMY]
+set row0 [concat DUMMY $half_row [lreverse $half_row] DUMMY]
 set row1 {}
 foreach name $row0 {
     lappend row1 [string map {XM1 XM2 XM2 XM1} $name]
@@ -246,8 +285,8 @@ set patch0 [expr {$yt0 + 0.32}]
 set x_first [expr {-($columns - 1) / 2.0 * $pitch}]
 
 # Gate tracks in the centre channel
-set gate_track0 [dict create inp -1.4 vb -0.6 inn 1.4]
-set gate_track1 [dict create inp -1.4 vb 0.6 inn 1.4]
+set gate_track0 [dict create inp -1.4 vb -0.6 vcm 0 inn 1.4]
+set gate_track1 [dict create inp -1.4 vcm 0 vb 0.6 inn 1.4]
 
 # Source and drain tracks over each row, bottom to top in row 0
 set sd_nets {vtop vs outp outn vb nd}
@@ -306,19 +345,11 @@ for {set c 0} {$c < $columns} {incr c} {
             set sx2 [expr {$x + $ph}]
         }
         set sx [expr {($sx1 + $sx2) / 2.0}]
-        if {$name eq "XMR"} {
-            draw_rect m1 $sx1 $patch_low $sx2 [expr {-$sign * 0.16}]
-            continue
-        }
         set ty [dict get $gates $gate_net]
         draw_rect m1 $sx1 $patch_low $sx2 [expr {$ty + $sign * 0.16}]
         draw_via1 $sx $ty
     }
 }
-
-# Replica gate bar at the centre
-draw_rect m1 [expr {-$ph}] -0.16 $ph 0.16
-draw_via12 0 0
 
 # Core tracks
 set track_x2 [expr {-$x_first + $sd + 0.3}]
@@ -330,10 +361,7 @@ set ring_y2 [expr {-$yb0 + $ring_gap + $ring_width}]
 set ring_mid [expr {$ring_x2 - $ring_width / 2.0}]
 foreach tracks [list $track0 $track1] {
     dict for {net y} $tracks {
-        if {$net eq "nd"} {
-            draw_rect m2 [expr {-$pitch / 2.0 - 0.3}] [expr {$y - 0.25}] \
-                    [expr {$pitch / 2.0 + 0.3}] [expr {$y + 0.25}]
-        } elseif {$net eq "vtop"} {
+        if {$net eq "vtop"} {
             draw_rect m2 [expr {-$ring_mid - 0.16}] [expr {$y - 0.25}] \
                     [expr {$ring_mid + 0.16}] [expr {$y + 0.25}]
             draw_via1 [expr {-$ring_mid}] $y
@@ -343,7 +371,7 @@ foreach tracks [list $track0 $track1] {
         }
     }
 }
-foreach y {-1.4 -0.6 0.6 1.4} {
+foreach y [lsort -real -unique [concat [dict values $gate_track0] [dict values $gate_track1]]] {
     draw_rect m2 $track_x1 [expr {$y - 0.2}] $track_x2 [expr {$y + 0.2}]
 }
 
@@ -394,6 +422,11 @@ proc bias_pin {net x} {
 }
 set bias_top [expr {[dict get $bias_track ng] - 0.5}]
 set row_a_top [on_grid [expr {$bias_top - 0.5}]]
+
+# Trunk columns of the mirror nets
+set iref_x [expr {2.5 * $pitch}]
+set vb_x [expr {4.5 * $pitch}]
+set nd_x [expr {0.5 * $pitch}]
 
 # Rail driver XMV, rotated so that its width runs along x
 puts "ohmic_pair: rail driver and pFET bias"
@@ -496,14 +529,15 @@ set vdd_tap [list [expr {$well_x1 + 0.4}] $ntap_y1 [expr {$well_x2 - 0.4}] $ntap
 
 # Folded stage nFETs
 puts "ohmic_pair: folded stage and compensation"
+set stage_row {XMS XMC XMB XMK XMX}
 set stage_w 0
-foreach name {XMC XMB XMK XMX XMCC} {
+foreach name $stage_row {
     set stage_w [expr {max($stage_w, [dev_get $name w])}]
 }
 set bar2_y2 [expr {$row_a_top - $stage_w - 1.0}]
 set bar2_y1 [expr {$bar2_y2 - $ring_width}]
 set nx_x [expr {$well_x2 + 1.2}]
-foreach name {XMC XMB XMK XMX} {
+foreach name $stage_row {
     set info [make_device nfet [dev_get $name w] [dev_get $name l] 1 polycov 50 viagate 50]
     set t [place_device $info [expr {$nx_x + 0.29}] $row_a_top]
     lassign [dict get $t strips] west east
@@ -512,6 +546,14 @@ foreach name {XMC XMB XMK XMX} {
             [dev_get $name source] $east] {
         if {$net eq "vss"} {
             draw_rect m1 [expr {$x - 0.115}] $bar2_y2 [expr {$x + 0.115}] [dict get $t yb]
+        } elseif {$net eq "vdd"} {
+            # Only the first device of the row can reach the supply tap on m1
+            if {$name ne [lindex $stage_row 0]} {
+                error "$name: a vdd terminal must be on the first stage device"
+            }
+            lassign $vdd_tap tap_x1 tap_y1 tap_x2 tap_y2
+            draw_rect m1 [expr {$tap_x2 - 0.3}] $tap_y1 [expr {$x + 0.115}] $tap_y2
+            draw_rect m1 [expr {$x - 0.115}] $tap_y1 [expr {$x + 0.115}] [dict get $t yb]
         } else {
             draw_stub $x [dict get $t yt] [dict get $bias_track $net] [expr {$x == $fx ? 0.16 : 0.115}]
             bias_pin $net $x
@@ -520,44 +562,52 @@ foreach name {XMC XMB XMK XMX} {
     set nx_x [expr {$nx_x + [dev_get $name l] + 0.58 + 1.4}]
 }
 
-# Compensation capacitor XMCC
-set cc_nf [dev_get XMCC units]
-set cc [make_device nfet [dev_get XMCC w] [dev_get XMCC l] $cc_nf]
-set t [place_device $cc [expr {$nx_x + 0.29}] $row_a_top]
-set fingers [dict get $t fingers]
-set cph [dict get $t patch_half]
-draw_rect m1 [expr {[lindex $fingers 0] - $cph}] [expr {[dict get $t patch] - 0.115}] \
-        [expr {[lindex $fingers end] + $cph}] [expr {[dict get $t patch] + 0.115}]
-set cc_mid [lindex $fingers [expr {$cc_nf / 2}]]
-draw_stub $cc_mid [dict get $t patch] [dict get $bias_track [dev_get XMCC gate]] 0.16
-bias_pin [dev_get XMCC gate] $cc_mid
-foreach s [dict get $t strips] {
-    draw_rect m1 [expr {$s - 0.115}] $bar2_y2 [expr {$s + 0.115}] [dict get $t yb]
+# Compensation capacitor XCM under the core ring, right of the vb trunk
+if {[dev_get XCM source] ne "vtop"} {
+    error "XCM: the bottom plate is drawn on the vtop ring"
 }
+set capacitor [make_capacitor [dev_get XCM w] [dev_get XCM l]]
+lassign [place_capacitor $capacitor [expr {$vb_x + 4.0}] [expr {$core_ring_low - 1.0}]] \
+        capacitor_x1 capacitor_y1 capacitor_x2 capacitor_y2
+
+# Tie the bottom plate to the core ring
+draw_rect m3 [expr {$capacitor_x1 - 0.2}] [expr {$capacitor_y2 + 0.1}] \
+        [expr {$capacitor_x2 + 0.2}] [expr {$core_ring_low + 0.3}]
+for {set x [expr {$capacitor_x1 + 1.0}]} {$x < $capacitor_x2} {set x [expr {$x + 2.0}]} {
+    draw_via12 $x $core_ring_low
+}
+
+# Bring the top plate to its bias track
+set capacitor_net [dev_get XCM drain]
+set capacitor_tap_x [expr {$capacitor_x1 - 2.5}]
+set capacitor_tap_y [dict get $bias_track $capacitor_net]
+draw_rect m4 [expr {$capacitor_tap_x - 0.3}] [expr {$capacitor_tap_y - 0.5}] \
+        [expr {$capacitor_x1 + 2.0}] [expr {$capacitor_tap_y + 0.5}]
+draw_via3 $capacitor_tap_x $capacitor_tap_y
+draw_via2 $capacitor_tap_x $capacitor_tap_y
+bias_pin $capacitor_net $capacitor_tap_x
 
 tap_bar psd psc $inner_x1 $bar2_y1 $inner_x2 $bar2_y2
 
 # nFET mirror pattern
 puts "ohmic_pair: nFET mirror"
-foreach name {XMN0 XMNF} {
-    if {[dev_get $name units] % 2 != 0} {
-        error "$name: mirror units come in pairs on a shared drain"
-    }
+if {[dev_get XMN0 units] % 2 != 0} {
+    error "XMN0: mirror units come in pairs on a shared drain"
 }
 if {[dev_get XMNP units] != 1} {
     error "XMNP: drawn as one finger at a row end"
 }
-set singles [list XMNP]
-if {[dev_get XMNB units] % 2 != 0} {
-    set singles [linsert $singles 0 XMNB]
-}
-set pairs_per_row 5
+set pairs_per_row 6
 set n0_pairs [expr {[dev_get XMN0 units] / 2}]
 set nf_pairs [expr {[dev_get XMNF units] / 2}]
 set nb_pairs [expr {[dev_get XMNB units] / 2}]
 set total_pairs [expr {$n0_pairs + $nf_pairs + $nb_pairs}]
+set single_count [expr {1 + [dev_get XMNF units] % 2 + [dev_get XMNB units] % 2}]
 set row_fingers [expr {2 * $pairs_per_row}]
-set mirror_rows [expr {(2 * $total_pairs + [llength $singles] + $row_fingers - 1) / $row_fingers}]
+set mirror_rows [expr {(2 * $total_pairs + $single_count + $row_fingers - 1) / $row_fingers}]
+if {$mirror_rows < 2} {
+    error "mirror: the singles need a first and a last row"
+}
 set last [expr {$mirror_rows - 1}]
 set row_sizes [lrepeat $last $pairs_per_row]
 lappend row_sizes [expr {$total_pairs - $last * $pairs_per_row}]
@@ -565,7 +615,18 @@ if {[lindex $row_sizes end] < $nf_pairs} {
     error "mirror: the last row has no room for XMNF"
 }
 
-# Reference pairs go to the centre of the middle rows, XMNF to the last row
+# Singles at row ends: XMNB on the first row, XMNP and XMNF on the last
+set row_ends [lrepeat $mirror_rows {{} {}}]
+if {[dev_get XMNB units] % 2 != 0} {
+    lset row_ends 0 0 XMNB
+}
+lset row_ends $last 0 XMNP
+if {[dev_get XMNF units] % 2 != 0} {
+    lset row_ends $last 1 XMNF
+}
+
+# Reference pairs go to the centre of the middle rows, XMNF to the last row;
+# an even row has two centre pairs, and the rows take them in turn
 set grid {}
 for {set r 0} {$r < $mirror_rows} {incr r} {
     lappend grid [lrepeat [lindex $row_sizes $r] XMNB]
@@ -579,23 +640,21 @@ for {set k 0} {$k < $mirror_rows} {incr k} {
 set k 0
 foreach r $order {
     if {$k >= $n0_pairs} break
-    lset grid $r [expr {[lindex $row_sizes $r] / 2}] XMN0
+    lset grid $r [expr {([lindex $row_sizes $r] - 1 + $k % 2) / 2}] XMN0
     incr k
 }
 if {$k < $n0_pairs} {
     error "XMN0: no room at the mirror centre"
 }
+set nf_pairs_start [expr {([lindex $row_sizes $last] - $nf_pairs) / 2}]
 for {set k 0} {$k < $nf_pairs} {incr k} {
-    lset grid $last [expr {([lindex $row_sizes $last] - 1) / 2 - $k}] XMNF
+    lset grid $last [expr {$nf_pairs_start + $k}] XMNF
 }
 
-# Mirror rows: shared dummies where both row ends are sources
+# Mirror rows: shared dummies at the row ends that are sources
 set mirror_pitch 6.0
 set mirror_yt [expr {$bar2_y1 - 1.0}]
 set mirror_track_nets [dict create vb 0.5 iref 1.3 nd 1.3 np 1.3]
-set iref_x [expr {2.5 * $pitch}]
-set vb_x [expr {4.5 * $pitch}]
-set nd_x [expr {0.5 * $pitch}]
 set mirror_trunks [dict create vb [list [expr {-$vb_x}] $vb_x] \
         iref [list [expr {-$iref_x}] $iref_x] nd [list [expr {-$nd_x}] $nd_x]]
 set mirror_w [dev_get XMNB w]
@@ -605,24 +664,24 @@ set mirror_track_ys [dict create vb {} iref {} nd {} np {}]
 set bus_ys {}
 set dummy [make_device nfet $mirror_w $mirror_l 1]
 for {set r 0} {$r < $mirror_rows} {incr r} {
-    set shared [expr {$r < $last || [llength $singles] == 0}]
-    if {$shared} {
+    lassign [lindex $row_ends $r] left_single right_single
+    if {$left_single eq ""} {
         set strip_nets {vss vss}
         set gate_nets {vss}
     } else {
-        set strip_nets [list [dev_get [lindex $singles 0] drain] vss]
-        set gate_nets [list [dev_get [lindex $singles 0] gate]]
+        set strip_nets [list [dev_get $left_single drain] vss]
+        set gate_nets [list [dev_get $left_single gate]]
     }
     foreach name [lindex $grid $r] {
         lappend gate_nets [dev_get $name gate] [dev_get $name gate]
         lappend strip_nets [dev_get $name drain] vss
     }
-    if {$shared} {
+    if {$right_single eq ""} {
         lappend gate_nets vss
         lappend strip_nets vss
-    } elseif {[llength $singles] == 2} {
-        lappend gate_nets [dev_get [lindex $singles 1] gate]
-        lappend strip_nets [dev_get [lindex $singles 1] drain]
+    } else {
+        lappend gate_nets [dev_get $right_single gate]
+        lappend strip_nets [dev_get $right_single drain]
     }
     set nf [llength $gate_nets]
     if {[llength $strip_nets] != $nf + 1} {
@@ -631,8 +690,17 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
     set info [make_device nfet $mirror_w $mirror_l $nf]
     set row_width [expr {($nf - 1) * $mirror_dx + $mirror_l + 0.58}]
     set dummy_width [expr {$mirror_l + 0.58 + 0.3}]
-    set full_width [expr {$row_width + ($shared ? 0 : 2 * $dummy_width)}]
-    set x_left [expr {-$full_width / 2.0 + ($shared ? 0 : $dummy_width) + 0.29}]
+    set dummy_offsets {}
+    set left_width 0
+    if {$left_single ne ""} {
+        lappend dummy_offsets [expr {-$dummy_width}]
+        set left_width $dummy_width
+    }
+    if {$right_single ne ""} {
+        lappend dummy_offsets [expr {$row_width + 0.3}]
+    }
+    set full_width [expr {$row_width + [llength $dummy_offsets] * $dummy_width}]
+    set x_left [expr {-$full_width / 2.0 + $left_width + 0.29}]
     set yt [expr {$mirror_yt - $r * $mirror_pitch}]
     set t [place_device $info $x_left $yt]
     set strips [dict get $t strips]
@@ -644,14 +712,12 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
     set tap_y1 [expr {$tap_y2 - $ring_width}]
 
     # Separate dummies where a row end is a drain
-    if {!$shared} {
-        foreach dx [list [expr {-$dummy_width}] [expr {$row_width + 0.3}]] {
-            set d [place_device $dummy [expr {$x_left + $dx}] $yt]
-            lassign [dict get $d strips] west east
-            draw_rect m1 [expr {$west - 0.115}] [expr {$yt - 0.1}] [expr {$east + 0.115}] [expr {$pc + 0.115}]
-            foreach s [list $west $east] {
-                draw_rect m1 [expr {$s - 0.115}] $tap_y2 [expr {$s + 0.115}] $yb
-            }
+    foreach offset $dummy_offsets {
+        set d [place_device $dummy [expr {$x_left + $offset}] $yt]
+        lassign [dict get $d strips] west east
+        draw_rect m1 [expr {$west - 0.115}] [expr {$yt - 0.1}] [expr {$east + 0.115}] [expr {$pc + 0.115}]
+        foreach s [list $west $east] {
+            draw_rect m1 [expr {$s - 0.115}] $tap_y2 [expr {$s + 0.115}] $yb
         }
     }
 
@@ -718,6 +784,9 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
 
 # Outer p-tap ring
 puts "ohmic_pair: outer guard ring"
+if {$capacitor_y1 - 0.2 < $outer_y1} {
+    error "XCM: the capacitor runs past the outer ring"
+}
 tap_ring psd psc $outer_x1 $outer_y1 $outer_x2 $outer_y2 $ring_width
 
 # Bias channel tracks
@@ -747,7 +816,7 @@ draw_trunk $x_outp [dict get $track0 outp] $port_y [list [dict get $track0 outp]
 draw_trunk [expr {-$x_outp}] [dict get $track0 outn] $port_y [list [dict get $track0 outn] [dict get $track1 outn]]
 draw_trunk $x_inp [dict get $gate_track0 inp] $port_y [list [dict get $gate_track0 inp]]
 draw_trunk [expr {-$x_inp}] [dict get $gate_track0 inn] $port_y [list [dict get $gate_track0 inn]]
-draw_trunk 0 0 $port_y {}
+draw_trunk 0 [dict get $gate_track0 vcm] $port_y [list [dict get $gate_track0 vcm]]
 set vb_ys [dict get $mirror_track_ys vb]
 set nd_ys [dict get $mirror_track_ys nd]
 foreach sign {-1 1} {

@@ -34,10 +34,12 @@ foreach vcm_mv 100 150 200 250 300 350 400
   let i_replica = @m.xdut.xmr.msky130_fd_pr__pfet_01v8[id]
   let i_bsat = @m.xdut.xmnb.msky130_fd_pr__nfet_01v8[id]
   let i_driver = @m.xdut.xmv.msky130_fd_pr__pfet_01v8[id]
+  let i_startup = @m.xdut.xms.msky130_fd_pr__nfet_01v8[id]
   echo "i_tail_vcm$vcm_mv = $&i_tail"
   echo "i_replica_vcm$vcm_mv = $&i_replica"
   echo "i_bsat_vcm$vcm_mv = $&i_bsat"
   echo "i_driver_vcm$vcm_mv = $&i_driver"
+  echo "i_startup_vcm$vcm_mv = $&i_startup"
 end
 .endc
 

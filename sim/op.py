@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ohmic_amp.limits.toml"
 DECK = ROOT / "sim" / "ohmic_pair_op.spice"
-NAMES = ("vtop", "vs", "vb", "nd", "ng", "i_tail", "i_replica", "i_bsat", "i_driver")
+NAMES = ("vtop", "vs", "vb", "nd", "ng", "i_tail", "i_replica", "i_bsat", "i_driver", "i_startup")
 RATIO_TARGET = 4.0
 RATIO_WINDOW = 0.05
 DESIGN_VCM_MV = 300
@@ -207,8 +207,8 @@ def write_report(k, results, path, netlist):
         "The lowest common mode is the lowest grid point (100 mV to 400 mV in 50 mV steps)",
         f"from which I_b,sat/I_t stays within {RATIO_WINDOW:.0%} of {RATIO_TARGET:g} up to 400 mV.",
         "",
-        "| Corner | vtop (V) | vs (V) | vb (V) | nd (V) | ng (V) | I_replica (nA) | I_t (nA) | I_b,sat (nA) | I_tail (nA) | I_b,sat/I_t | I_tail/I_t | V_SD(MT) (mV) | lowest V_CM (mV) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | vtop (V) | vs (V) | vb (V) | nd (V) | ng (V) | I_replica (nA) | I_t (nA) | I_b,sat (nA) | I_tail (nA) | I_b,sat/I_t | I_tail/I_t | V_SD(MT) (mV) | I_start-up (pA) | lowest V_CM (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, points in results.items():
         p = points[DESIGN_VCM_MV]
@@ -216,7 +216,7 @@ def write_report(k, results, path, netlist):
         lines.append(
             f"| {name} | {p['vtop']:.3f} | {p['vs']:.3f} | {p['vb']:.3f} | {p['nd']:.3f} | {p['ng']:.3f} "
             f"| {p['i_replica'] * 1e9:.2f} | {p['i_t'] * 1e9:.1f} | {p['i_bsat'] * 1e9:.1f} | {p['i_tail'] * 1e9:.1f} "
-            f"| {p['ratio']:.3f} | {p['tail_over_it']:.3f} | {p['vsd_tail'] * 1e3:.1f} "
+            f"| {p['ratio']:.3f} | {p['tail_over_it']:.3f} | {p['vsd_tail'] * 1e3:.1f} | {p['i_startup'] * 1e12:.3g} "
             f"| {'none' if floor is None else floor} |")
     lines.append("")
     path.write_text("\n".join(lines))

@@ -44,6 +44,12 @@ def test_parse_duplicate_fails():
         op.parse_output(text)
 
 
+def test_parse_without_startup_current_fails():
+    text = "\n".join(line for line in read_case("good.txt").splitlines() if not line.startswith("i_startup"))
+    with pytest.raises(op.OpError, match="i_startup"):
+        op.parse_output(text)
+
+
 def test_parse_nan_fails():
     text = read_case("good.txt").replace("vs_vcm400 = ", "vs_vcm400 = nan #")
     with pytest.raises(op.OpError):
@@ -155,9 +161,11 @@ def typical(tmp_path_factory, simulation_netlist):
 
 
 def test_replica_current_is_the_folded_difference(typical):
-    # the fold sinks 2 units and sources 1, so the replica carries one unit, iref/4
-    point, _, _ = typical
-    assert point["i_replica"] == pytest.approx(75e-9 / 4, rel=0.05)
+    # the fold sinks MNF's units of iref/4 and MPL returns MNP's unit through MC
+    point, devices, _ = typical
+    unit = devices["MN0"][0] / 4
+    fold = devices["MNF"][0] / unit - devices["MNP"][0] / unit * devices["MPL"][0] / devices["MPD"][0]
+    assert point["i_replica"] == pytest.approx(75e-9 / 4 * fold, rel=0.05)
 
 
 def test_bias_sink_is_the_mirror_ratio(typical):

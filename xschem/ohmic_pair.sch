@@ -6,7 +6,8 @@ S {}
 E {}
 T {pFET core, n-well on vtop} 560 -1040 0 0 0.4 0.4 {}
 T {rail driver} 1120 -1180 0 0 0.4 0.4 {}
-T {rail loop compensation} 1500 -860 0 0 0.4 0.4 {}
+T {rail loop compensation, Miller} 1500 -860 0 0 0.4 0.4 {}
+T {start-up} 620 -400 0 0 0.4 0.4 {}
 T {pFET sources, n-well on vdd} 240 -640 0 0 0.4 0.4 {}
 T {folded common-gate stage} 1000 -640 0 0 0.4 0.4 {}
 T {nFET mirror from iref} 40 20 0 0 0.4 0.4 {}
@@ -44,10 +45,6 @@ N 950 -880 980 -880 {lab=vcm}
 N 1020 -850 1020 -810 {lab=nd}
 N 1260 -1060 1460 -1060 {lab=ng}
 N 1460 -1060 1460 -760 {lab=ng}
-N 1460 -760 1520 -760 {lab=ng}
-N 1560 -790 1560 -760 {lab=vss}
-N 1560 -760 1560 -730 {lab=vss}
-N 1560 -730 1560 -700 {lab=vss}
 N 240 -540 280 -540 {lab=vdd}
 N 280 -540 520 -540 {lab=vdd}
 N 280 -540 280 -490 {lab=vdd}
@@ -151,7 +148,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1000 -880 0 0 {name=MR
 L=2
 W=20
 nf=1
-mult=2
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -201,20 +198,6 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 -760 0 0 {name=MCC
-L=8
-W=10
-nf=1
-mult=3
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 -460 0 1 {name=MPD
@@ -274,8 +257,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -240 0 0 {name=MX
-L=8
-W=2
+L=1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -347,7 +330,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 -80 0 0 {name=MNF
 L=8
 W=2
 nf=1
-mult=2
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -388,7 +371,6 @@ C {devices/lab_pin.sym} 840 -670 0 1 {name=l14 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 950 -880 0 0 {name=l15 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1020 -810 0 1 {name=l16 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 1460 -1060 0 1 {name=l17 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 1560 -700 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 -540 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 250 -460 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 550 -460 0 1 {name=l21 sig_type=std_logic lab=vdd}
@@ -422,3 +404,24 @@ C {devices/ipin.sym} 120 -1000 0 0 {name=p5 lab=vcm}
 C {devices/ipin.sym} 120 -960 0 0 {name=p6 lab=iref}
 C {devices/opin.sym} 160 -920 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} 160 -880 0 0 {name=p8 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -760 0 0 {name=CM W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -790 0 1 {name=l18 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1560 -730 0 1 {name=l44 sig_type=std_logic lab=vtop}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -340 0 0 {name=MS
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -370 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -340 0 0 {name=l46 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 720 -310 0 1 {name=l47 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 720 -340 0 1 {name=l48 sig_type=std_logic lab=vss}
