@@ -1,0 +1,146 @@
+"""Rail bench and its bias ratio."""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+import op
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "rail"
+sys.path.insert(0, str(ROOT / "sim" / "benches"))
+import rail  # noqa: E402
+
+
+def devices(case):
+    return rail.read_devices((CASES / case).read_text())
+
+
+def output(case):
+    return (CASES / case).read_text()
+
+
+# device groups found by their connections
+
+def test_groups_take_either_drain_order():
+    found = devices("flat_cell.spice")
+    assert sorted(d["name"] for d in rail.find_group(found, "replica")) == ["x2", "x3"]
+    assert sorted(d["name"] for d in rail.find_group(found, "sink")) == ["x0", "x1"]
+    assert len(rail.find_group(found, "pair")) == 4
+
+
+def test_dummies_and_other_mirrors_are_left_out():
+    names = {d["name"] for group in rail.GROUPS for d in rail.find_group(devices("flat_cell.spice"), group)}
+    assert not names & {"x8", "x9", "x10", "x11"}
+
+
+def test_replica_ratio_from_unit_counts():
+    assert rail.replica_ratio(devices("flat_cell.spice")) == pytest.approx(2.0)
+
+
+def test_replica_ratio_from_multipliers():
+    text = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1\n+ mult=16 m=16\n"
+            "XMR nd vcm vtop vtop sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 mult=4 m=4\n")
+    assert rail.replica_ratio(rail.read_devices(text)) == pytest.approx(8.0)
+
+
+def test_split_nets_count_as_their_net():
+    assert len(rail.find_group(devices("split_nets.spice"), "replica")) == 2
+
+
+@pytest.mark.parametrize("case, group", [("no_replica.spice", "replica"), ("no_sink.spice", "sink")])
+def test_missing_group_fails(case, group):
+    with pytest.raises(rail.BenchError, match=f"no {group} device"):
+        rail.control_lines(devices(case))
+
+
+def test_device_without_width_fails():
+    with pytest.raises(rail.BenchError, match="no usable W"):
+        devices("no_width.spice")
+
+
+def test_continuation_before_any_card_fails():
+    with pytest.raises(rail.BenchError, match="continuation"):
+        rail.read_devices("+ w=2\n")
+
+
+def test_current_sums_name_every_unit():
+    lines = rail.control_lines(devices("flat_cell.spice"))
+    sink = next(line for line in lines if line.startswith("let i_bsat ="))
+    assert sink.count("[id]") == 2 and "@m.xdut.x1.msky130_fd_pr__nfet_01v8[id]" in sink
+    assert "let i_t_na = 2 * i_replica_na" in lines
+
+
+# figures from the ngspice output
+
+def test_parse_good_output():
+    values = rail.parse_figures(output("good_output.txt"))
+    assert values["ibsat_over_it"] == pytest.approx(4.07729)
+    assert set(values) == set(rail.FIGURES)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cut_ratio.txt", "missing figures: ibsat_over_it"),
+    ("missing_it.txt", "missing figures: i_t_na"),
+    ("garbled_sink.txt", "not a number"),
+    ("negative_replica.txt", "not positive"),
+])
+def test_parse_bad_output_fails(case, message):
+    with pytest.raises(rail.BenchError, match=message):
+        rail.parse_figures(output(case))
+
+
+def test_parse_nan_fails():
+    with pytest.raises(rail.BenchError, match="not finite"):
+        rail.parse_figures(output("good_output.txt").replace("vtop = 1.07343", "vtop = nan"))
+
+
+def test_parse_duplicate_fails():
+    with pytest.raises(rail.BenchError, match="twice"):
+        rail.parse_figures(output("good_output.txt") + "vtop = 1.1\n")
+
+
+def test_frame_without_control_fails(tmp_path):
+    with pytest.raises(rail.BenchError, match="frame"):
+        rail.build_deck("header.spice", CASES / "flat_cell.spice", 0.3, "* frame\nxdut a b ohmic_pair\n.end\n")
+
+
+def test_command_without_signoff_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCM", raising=False)
+    assert rail.main() == 1
+
+
+# hand checks on the schematic at tt 27 C 1.8 V
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory, simulation_netlist):
+    folder = tmp_path_factory.mktemp("rail")
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    header = folder / "header.spice"
+    header.write_text(f".lib {lib / 'libs.tech' / 'combined' / 'sky130.lib.spice'} tt\n.temp 27\n.param vdd=1.8\n")
+    print("rail: schematic at tt_27_1v8, vcm 0.3 V", flush=True)
+    return rail.run(header, simulation_netlist, 0.3, folder), op.device_widths(simulation_netlist.read_text())
+
+
+def test_ratio_follows_the_unit_counts(typical):
+    # I_b,sat / (k I_R) with I_R = I_F - I_PL, all in units of iref/4 from the mirror widths
+    values, width = typical
+    unit = width["MN0"][0] / 4
+    fold = width["MNF"][0] / unit - width["MNP"][0] / unit * width["MPL"][0] / width["MPD"][0]
+    k = (width["M1"][0] / width["M1"][1]) / (width["MR"][0] / width["MR"][1])
+    hand = (width["MNB"][0] / unit) / (k * fold)
+    print(f"rail: ratio {values['ibsat_over_it']:.3f}, from the unit counts {hand:.3f}", flush=True)
+    assert values["ibsat_over_it"] == pytest.approx(hand, rel=0.04)
+    assert values["i_replica_na"] == pytest.approx(75 / 4 * fold, rel=0.04)
+
+
+def test_ratio_agrees_with_the_operating_point_runner(typical, simulation_netlist, tmp_path):
+    # second method: op.py reads the same currents by device name
+    values, _ = typical
+    corner = next(c for c in op.load_corners() if c["name"] == "tt_27_1v8")
+    text = simulation_netlist.read_text()
+    point = op.derive(op.run_corner(corner, simulation_netlist, tmp_path)[300], op.replica_ratio(text))
+    assert values["ibsat_over_it"] == pytest.approx(point["ratio"], rel=1e-3)
+    assert values["vtop"] == pytest.approx(point["vtop"], abs=1e-4)
