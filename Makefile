@@ -15,13 +15,16 @@ include layout/layout.mk
 op: $(NETLIST)
 	$(PYTHON) sim/op.py --netlist $(NETLIST) --report doc/ohmic_pair_op.md
 
-# design probes: the plain follower at ff 85 C 1.8 V and tt, and the rail loop step
-# at five corners; each run gets a folder with its corner lines
+# design probes: the plain follower at ff 85 C 1.8 V and tt, the rail loop step
+# at five corners and the power-up at three ramp times; each run gets a folder
+# with its corner lines
 PROBE_STEP_CORNERS := tt_27_1v8 ss_m40_1v5 ff_85_1v8 ff_m40_1v5 ss_85_1v5
+PROBE_RAMP_CORNERS := tt_27_1v8 ss_m40_1v5 ff_85_1v8
 PROBE_NETLIST ?= $(NETLIST)
 probes: $(PROBE_NETLIST)
 	@for corner in ff_85_1v8 tt_27_1v8; do sh sim/probes/run.sh plain_fvf $$corner $(PROBE_NETLIST) || exit 1; done
 	@for corner in $(PROBE_STEP_CORNERS); do sh sim/probes/run.sh rail_step $$corner $(PROBE_NETLIST) || exit 1; done
+	@for corner in $(PROBE_RAMP_CORNERS); do sh sim/probes/run.sh startup_ramps $$corner $(PROBE_NETLIST) || exit 1; done
 
 test: $(NETLIST)
 	$(PYTHON) -m pytest -q tests
