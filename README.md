@@ -11,7 +11,7 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | `make` | builds every netlist and layout from source with the default specification, into `build/` |
 | `make test` | runs the tests |
 | `make op` | runs the operating point of the schematic at all 13 corners and writes `doc/ohmic_pair_op.md` |
-| `make probes` | runs the design probes of the rail driver (the plain follower, and a load step on `vtop` at five corners) |
+| `make probes` | runs the design probes of the rail driver (the plain follower, a load step on `vtop` at five corners, and the power-up at three supply ramp times at three corners) |
 | `make layout` | draws every layout in Magic, into `build/layout/` |
 | `make signoff` | builds, then runs `signoff run signoff/ohmic_amp.toml` |
 
@@ -39,7 +39,7 @@ CACE is not yet used. The datasheet will be made by CACE from PyPI, or by the pl
 |---|---|
 | `xschem/` | schematics and symbols |
 | `layout/` | Magic Tcl layout generators |
-| `sim/` | the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` and the design probes in `sim/probes/` |
+| `sim/` | the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, and `startup.spice`, the power-up from a supply ramp) and the design probes in `sim/probes/` |
 | `signoff/` | sign-off configuration, the copy of the locked specification and the pending list |
 | `doc/` | user guide and design review table |
 | `tests/` | tests; own inputs in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |

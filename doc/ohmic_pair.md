@@ -1,6 +1,6 @@
 # ohmic_pair
 
-`ohmic_pair` is the input cell of `ohmic_amp`. It contains a pFET differential pair (M1, M2) whose tail MT runs in the ohmic region, and the bias that holds the tail's saturation current at I_b,sat = 4·I_t, where I_t is the current of the pair's replica MR scaled up by k. At that ratio the pair's transconductance is maximally flat, and its linear range is V_L = (U_T/κ)(I_b,sat/I_t + 2) = 6·U_T/κ, three times that of a pair with a saturated tail. The cell takes a 75 nA reference at `iref` and draws about 1 µA from `vdd`.
+`ohmic_pair` is the input cell of `ohmic_amp`. It contains a pFET differential pair (M1, M2) whose tail MT runs in the ohmic region, and the bias that holds the tail's saturation current at I_b,sat = 4·I_t, where I_t is the current of the pair's replica MR scaled up by k. At that ratio the pair's transconductance is maximally flat, and its linear range is V_L = (U_T/κ)(I_b,sat/I_t + 2) = 6·U_T/κ, three times that of a pair with a saturated tail. The cell takes a 75 nA reference at `iref` and draws about 1.03 µA from `vdd` at tt 27 °C 1.8 V, of which 0.97 µA flows through the rail driver MV.
 
 MT, MD and MR share one rail, `vtop`, and one n-well, which is tied to `vtop`. MR has its gate at `vcm` and carries a fixed current, so `vtop` sits exactly one V_SG(MR) above the common mode. MD is a diode that carries the 4·I_t sink, and MT shares its gate `vb`. With the pair at balance MT runs with a V_SD of about 10 mV, and the tail carries I_b,sat/3. The rail driver MV supplies the tail's signal current, which rises to I_b,sat when the pair switches fully.
 
@@ -17,9 +17,62 @@ MT, MD and MR share one rail, `vtop`, and one n-well, which is tied to `vtop`. M
 
 ## Rail driver
 
-The plan drives MV's gate from MR's drain, as a flipped voltage follower. That follower fails at ff 85 °C 1.8 V. MV then needs so little V_SG that MR's drain, which is also MV's gate, rises to within 10 mV of `vtop`, MR leaves saturation and stops setting I_t (second review, case 1). In this cell MR's drain `nd` folds into the nFET common-gate stage MC, whose drain `ng` drives MV. `nd` sits at the V_GS of the mirror, 0.43 V to 0.57 V over the corners, so MR keeps more than 350 mV of V_SD, while `ng` is free to sit one V_SG(MV) below `vdd`.
+The plan drives MV's gate from MR's drain, as a flipped voltage follower. That follower fails at ff 85 °C 1.8 V. MV then needs so little V_SG that MR's drain, which is also MV's gate, rises to within 10 mV of `vtop`, MR leaves saturation and stops setting I_t (Design review of the plan, DR15). In this cell MR's drain `nd` folds into the nFET common-gate stage MC, whose drain `ng` drives MV. `nd` sits near the V_GS of the mirror, 0.30 V to 0.49 V over the corners, so MR keeps more than 450 mV of V_SD, while `ng` is free to sit one V_SG(MV) below `vdd`.
 
-The fold works with currents in units of u = I_ref/4 = 18.75 nA. MNF sinks 2u from `nd`, and MPL sources 1u into `ng`, which MC passes down to `nd`, so MR carries exactly 1u. MB and MX copy the mirror's diode voltage onto MC's source, so MNF's drain sits at the reference diode's V_GS and MNF matches MN0. MK holds MNP's drain at the same voltage for the same reason. The loop from `vtop` through MR, MC and MV is compensated by MCC, an nFET gate of about 2 pF on `ng`.
+The fold works with currents in units of u = I_ref/4 = 18.75 nA. MNF sinks 9u from `nd`, and MPL sources 1u into `ng`, which MC passes down to `nd`, so MR carries exactly 8u (150 nA). MR is as large as one input device (k = 1), so I_t equals MR's current. MB and MX copy a diode voltage onto MC's gate, and MK holds MNP's drain near the reference diode's V_GS. The loop from `vtop` through MR, MC and MV is compensated by the MIM capacitor CM from `ng` to `vtop`, about 3.2 pF, which splits the poles of `ng` and `vtop`.
+
+## Start-up
+
+MPD, MPB, MB, MX, MK and MNP form a self-biased loop that makes `vbp` and `vbn`. It has a second stable state at zero current, in which MC is off, MV is fully on, `vtop` sits at `vdd` and the tail saturates (DR16). The start-up device MS, a 1/4 µm nFET from `vdd` to `vbn` with its gate on `vbp`, leaves that state. While the loop is off, `vbp` follows `vdd` and `vbn` sits at ground, so MS conducts and lifts `vbn` until MC and MK turn on. Once the loop runs, `vbp` lies at most 0.26 V above `vbn` and MS carries at most 12.6 pA (ff 85 °C 1.8 V), which is 0.07 % of u. `make op` reports its current at every corner.
+
+The `startup` testbench (`sim/benches/startup.spice`) ramps `vdd` and `iref` from zero in 10 µs with the inputs and `vcm` at 0.3 V, and prints the time from the end of the ramp until the tail current stays within 5 % of its operating-point value. After the loop starts, `vtop` falls from near `vdd` at the rate I_PL/C_M that MPL's 1u can slew the Miller capacitor, 5.8 mV/µs, and this slew sets the time. The project row `startup_time` holds it at 200 µs or less on the extracted cell at all 13 corners. In the `signoff run` of 2026-12-23 it was 23.4 µs to 85.3 µs.
+
+| Corner | 1.5 V (µs) | 1.8 V (µs) |
+|---|---|---|
+| tt 27 °C | | 37.6 |
+| tt −40 °C | 26.7 | 24.5 |
+| tt 85 °C | 29.3 | 85.3 |
+| ss −40 °C | 31.1 | 24.5 |
+| ss 85 °C | 23.9 | 84.5 |
+| ff −40 °C | 23.4 | 23.6 |
+| ff 85 °C | 34.6 | 85.3 |
+
+The fault `no_startup` removes MS from the schematic and the layout. In the same run its cell did not settle within the 1 ms transient at tt −40 °C 1.5 V, and 8 of the 13 corners were outside the row (113.8 µs to the full 990 µs).
+
+The probe `sim/probes/startup_ramps.spice` (`make probes`) repeats the power-up with ramps of 1 µs, 100 µs and 1 ms. In the runs of 2026-12-23 the settling times after the end of the ramp were as below. A time of 0 means that the tail had settled before the ramp ended.
+
+| Corner | Netlist | 1 µs ramp (µs) | 100 µs ramp (µs) | 1 ms ramp (µs) |
+|---|---|---|---|---|
+| tt 27 °C 1.8 V | schematic | 37.5 | 48.5 | 0 |
+| ss −40 °C 1.5 V | schematic | 30.1 | 26.3 | 0 |
+| ff 85 °C 1.8 V | schematic | 89.7 | 78.5 | 0 |
+| tt 27 °C 1.8 V | extracted | 41.9 | 50.5 | 0 |
+| ss −40 °C 1.5 V | extracted | 32.8 | 34.7 | 0 |
+| ff 85 °C 1.8 V | extracted | 96.3 | 83.4 | 0 |
+
+## Replica matching
+
+I_b,sat/I_t depends on the match of the mirrors that set MR's current (MNF, MPL through MPD and MNP) with the sink MNB. The first cell drew MR's current as the 2u of MNF minus the 1u of MPL, from single 2/8 µm units, so a unit's mismatch moved I_t by twice its own share (DR17). In this cell MNF is nine units and MPL subtracts only one ninth of its current. The mirrors stay at 2/8 µm per unit and share the reference MN0.
+
+The rail bench (`sim/benches/rail.py`) sums the currents of every unit of MNB and of MR in the extracted netlist and prints I_b,sat/I_t. Two project rows hold it on the extracted cell, both at V_CM of 0.15 V and 0.4 V.
+
+| Row | Limit | Result, `signoff run` of 2026-12-23 | Where |
+|---|---|---|---|
+| `bias_ratio` | 3.8 to 4.2, all 13 corners | 3.924 to 4.146 | ss −40 °C 1.5 V at 0.15 V, ff 85 °C 1.5 V at 0.4 V |
+| `bias_ratio_spread` | sigma/mean at most 0.02, 40 mismatch samples | 0.0115 (0.15 V), 0.0116 (0.4 V) | ss −40 °C 1.5 V |
+
+The ratio rises by about 0.14 from V_CM = 0.15 V to 0.4 V at every corner, because `vb`, and with it MNB's V_DS, follows the common mode.
+
+These sizings were tried on the schematic with the kit's mismatch at ss −40 °C 1.5 V, in runs of 2026-12-23 whose scratch decks are not kept in the project.
+
+| Attempt | MNF, MPL (units) | MX (µm) | σ of I_b,sat/I_t | Outcome |
+|---|---|---|---|---|
+| first cell | 2, 1 (k = 8) | 2/8 | 6.0 % | too wide |
+| 1 | 10, 2 | 2/8 | 1.6 % | meets 2 %, but subtracts 2u |
+| 2 | 10, 2, with MNP and MPD doubled | 2/8 | 1.43 % | MC fell into its triode region in one sample (0.116 V of V_DS) |
+| 3, this cell | 9, 1 | 8/1 | 1.25 % | kept, MC keeps at least 0.17 V of V_DS |
+
+With MX at 8/1 µm, `vbn` and with it `nd` sit about 0.1 V lower, which gives MC the V_DS that attempt 2 lacked. A grounded 2 pF compensation capacitor on `ng`, as in the first cell, rang with an undershoot of 0.67 to 0.95 of the step peak once MR was eight times larger, so the cell uses the Miller capacitor CM instead.
 
 ## Devices
 
@@ -30,16 +83,18 @@ Every core device (M1, M2, MT, MD, MR) is made of the same 20/2 µm unit, so the
 | M1, M2 | pfet_01v8 | 320 | 2 | 16 each | input pair, bulk `vtop` |
 | MT | pfet_01v8 | 640 | 2 | 32 | ohmic tail, gate `vb` |
 | MD | pfet_01v8 | 640 | 2 | 32 | diode copy of MT, carries I_b,sat |
-| MR | pfet_01v8 | 40 | 2 | 2 | replica, 1/k of an input device (k = 8) |
+| MR | pfet_01v8 | 320 | 2 | 16 | replica, the size of one input device (k = 1) |
 | MV | pfet_01v8 | 200 | 0.25 | 10 | rail driver, bulk `vdd` |
 | MPD, MPL, MPB | pfet_01v8 | 2 | 8 | 1 each | pFET mirror, 1u each |
 | MC | nfet_01v8 | 8 | 1 | 1 | folded common gate, gate `vbn` |
-| MB, MX | nfet_01v8 | 8, 2 | 1, 8 | 1 each | bias of MC's gate |
+| MB, MX | nfet_01v8 | 8 | 1 | 1 each | bias of MC's gate |
 | MK | nfet_01v8 | 8 | 1 | 1 | holds MNP's drain |
+| MS | nfet_01v8 | 1 | 4 | 1 | start-up, off once the loop runs |
 | MN0 | nfet_01v8 | 8 | 8 | 4 | reference diode |
-| MNP, MNF | nfet_01v8 | 2, 4 | 8 | 1, 2 | 1u to the pFET mirror, 2u from `nd` |
+| MNP | nfet_01v8 | 2 | 8 | 1 | 1u to the pFET mirror |
+| MNF | nfet_01v8 | 18 | 8 | 9 | 9u from `nd` |
 | MNB | nfet_01v8 | 66 | 8 | 33 | I_b,sat sink from `vb` |
-| MCC | nfet_01v8 | 30 | 8 | 3 | rail loop compensation, about 2 pF |
+| CM | cap_mim_m3_1 | 40 | 40 | 1 | Miller compensation from `ng` to `vtop`, about 3.2 pF |
 
 ## Hand calculation
 
@@ -47,20 +102,22 @@ The sizes follow from these steps, at 27 °C with U_T = 25.9 mV and an effective
 
 | Quantity | Calculation | Value |
 |---|---|---|
-| Replica current | 2u − 1u | 18.75 nA |
-| I_t | k · 18.75 nA | 150 nA |
+| Replica current | 9u − 1u | 150 nA |
+| I_t | k · 150 nA, with k = 1 | 150 nA |
 | Pair density at balance | (I_t/2) / (320/2) | 0.47 nA per square |
 | I_b,sat | 32u | 600 nA |
 | MNB | 32 units, plus one for its lower V_DS | 33 units |
+| I_b,sat/I_t from the unit counts | 33 / (9 − 1) | 4.125, about 4.0 after MNB's DIBL loss |
 | Quiescent tail | I_b,sat/3 | 200 nA |
 | V_SD(MT) | U_T · ln(1.5) | 10.5 mV |
-| vb − vcm | (U_T/κ) · ln(S_D/(4·k·S_R)) = (U_T/κ) · ln(1/2) | −27 mV |
+| vb − vcm | (U_T/κ) · ln((I_b,sat/S_D)/(I_t/S_R)) = (U_T/κ) · ln(2) | 27 mV below V_CM |
 | Lowest common mode | vb must keep about 4·U_T for MNB | about 130 mV |
-| MV current | I_R + I_b,sat + I_tail | 820 nA |
+| MV current | I_R + I_b,sat + I_tail | 950 nA |
+| Slew of `vtop` at start-up | I_PL / C_M = 18.75 nA / 3.22 pF | 5.8 mV/µs |
 
-The density matches the lower row of the probe that started this design (0.47 nA per square). A lower density would bring the pair closer to weak inversion but costs gate area, and the whole cell is already 14,800 µm². MT and MD are twice the pair's W/L, which puts `vb` about 30 mV below `vcm` and sets the lowest common mode. MNB's drain sits at `vb`, near 0.27 V, while the reference diode's drain sits at its V_GS, so MNB loses about 3 % of its current to drain-induced barrier lowering. The 33rd unit puts that back.
+MNB's drain sits at `vb`, near 0.27 V, while the reference diode's drain sits at its V_GS, so MNB loses about 3 % of its current to drain-induced barrier lowering. The 33rd unit puts that back. `make test` checks the ratio of the rail bench at tt 27 °C 1.8 V against the unit-count figure within 4 %, and against the currents that `sim/op.py` reads by device name within 0.1 %. It also measures the slope of `vtop` during power-up at ff 85 °C 1.8 V and checks it against I_PL/C_M within 20 % (5.43 mV/µs in its run of 2026-12-23).
 
-MV is 200/0.25 µm. At ss −40 °C 1.5 V and V_CM = 0.4 V, `vtop` is 1.34 V, so MV has only 0.16 V of V_SD and needs 0.84 V of V_SG for its 850 nA. That puts `ng` at 0.66 V, 0.10 V above `nd`, which is the least V_DS that MC has at any corner and common mode of the operating-point run. MV's width keeps that V_SG low. Its length is 0.25 µm rather than the kit's minimum of 0.15 µm to keep short-channel leakage down.
+MV is 200/0.25 µm. At ss −40 °C 1.5 V, `vtop` is 1.24 V with V_CM at 0.3 V, so MV has only 0.26 V of V_SD and needs 0.84 V of V_SG. That puts `ng` at 0.66 V, 0.18 V above `nd`, which is the least V_DS that MC has at any corner of the operating-point run. Its length is 0.25 µm rather than the kit's minimum of 0.15 µm to keep short-channel leakage down.
 
 ## Operating points
 
@@ -68,45 +125,46 @@ These figures come from `make op` of 2026-12-23 on the schematic netlist, with t
 
 | Figure | tt 27 °C 1.8 V | ss −40 °C 1.5 V |
 |---|---|---|
-| vtop | 1.074 V | 1.242 V |
-| vb | 0.267 V | 0.269 V |
-| nd | 0.492 V | 0.564 V |
-| ng | 1.190 V | 0.670 V |
-| Replica current | 18.81 nA | 19.13 nA |
-| I_t (k · replica) | 150.5 nA | 153.1 nA |
-| I_b,sat (MNB) | 606.7 nA | 599.2 nA |
-| I_b,sat/I_t | 4.031 | 3.915 |
-| Quiescent tail current | 220.9 nA | 232.6 nA |
-| V_SD(MT) | 11.4 mV | 10.3 mV |
-| MV current | 846 nA | 851 nA |
+| vtop | 1.073 V | 1.241 V |
+| vb | 0.266 V | 0.268 V |
+| nd | 0.390 V | 0.483 V |
+| ng | 1.183 V | 0.663 V |
+| Replica current (I_t) | 148.8 nA | 148.9 nA |
+| I_b,sat (MNB) | 606.6 nA | 599.1 nA |
+| I_b,sat/I_t | 4.077 | 4.023 |
+| Quiescent tail current | 218.6 nA | 227.5 nA |
+| V_SD(MT) | 11.2 mV | 10.0 mV |
+| Start-up current (MS) | 1.5·10⁻⁵ pA | 7·10⁻²¹ pA |
 
-I_b,sat/I_t lies between 3.915 (ss −40 °C 1.5 V) and 4.061 (ff 85 °C 1.5 V) over the 13 corners, within ±5 % of 4. The quiescent tail is 1.43·I_t to 1.53·I_t rather than the 4/3·I_t of the weak-inversion formula, because the pair and MT run in moderate inversion. The ratio holds its window from V_CM = 150 mV up to 400 mV at every corner. At 100 mV it falls to 3.70 (ss −40 °C 1.5 V), because MNB runs out of V_DS.
+At V_CM = 0.3 V, I_b,sat/I_t lies between 4.023 (ss −40 °C 1.5 V) and 4.112 (ff 85 °C) over the 13 corners. The quiescent tail is 1.43·I_t to 1.53·I_t rather than the 4/3·I_t of the weak-inversion formula, because the pair and MT run in moderate inversion. The ratio holds its ±5 % window from V_CM = 150 mV up to 400 mV at every corner, and from 100 mV at tt 27 °C and at the tt and ff −40 °C corners.
 
 ## Rail loop
 
-The `rail` testbench (`sim/benches/rail.spice`) holds MR's V_SD and the tail's quiescent share on the extracted cell at all 13 corners, at V_CM of 0.15 V and 0.4 V. In the `signoff run` of 2026-12-23 the least V_SD of MR was 353.6 mV (ss 85 °C 1.8 V, V_CM 0.15 V, at least 100 mV asked), and the largest tail share was 0.377 of 33u (ss −40 °C 1.5 V, V_CM 0.4 V, at most 0.45 asked).
+The rail bench also holds MR's V_SD and the tail's quiescent share on the extracted cell at all 13 corners, at V_CM of 0.15 V and 0.4 V. In the `signoff run` of 2026-12-23 the least V_SD of MR was 477.8 mV (ss 85 °C 1.8 V, V_CM 0.15 V, at least 100 mV asked), and the largest tail share was 0.369 of 33u (ff −40 °C 1.5 V, V_CM 0.4 V, at most 0.45 asked).
 
-`make probes` runs two probes on the schematic. The plain follower of the plan leaves MR 9.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.74 of I_b,sat, against 184 mV and 0.37 at tt 27 °C. The step probe injects a 50 nA step into `vtop` and measures the rail's settling.
+`make probes` runs two probes of the loop. The plain follower of the plan leaves MR 9.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.74 of I_b,sat, against 184 mV and 0.37 at tt 27 °C. The step probe injects a 50 nA step into `vtop` and measures the rail's settling.
 
 | Corner | Peak (mV), schematic | Undershoot, schematic | Peak (mV), extracted | Undershoot, extracted |
 |---|---|---|---|---|
-| tt 27 °C 1.8 V | 7.13 | 0.048 | 6.60 | 0.101 |
-| ss −40 °C 1.5 V | 6.45 | 0.032 | 5.97 | 0.077 |
-| ff 85 °C 1.8 V | 7.58 | 0.064 | 7.03 | 0.123 |
-| ff −40 °C 1.5 V | 6.71 | 0.028 | 6.21 | 0.073 |
-| ss 85 °C 1.5 V | 7.34 | 0.064 | 6.82 | 0.121 |
+| tt 27 °C 1.8 V | 1.92 | 0.029 | 1.88 | 0.127 |
+| ss −40 °C 1.5 V | 1.86 | 0.012 | 1.83 | 0.088 |
+| ff 85 °C 1.8 V | 2.02 | 0.047 | 1.98 | 0.155 |
+| ff −40 °C 1.5 V | 1.91 | 0.008 | 1.87 | 0.084 |
+| ss 85 °C 1.5 V | 1.98 | 0.058 | 1.94 | 0.161 |
 
-The undershoot is the dip below the final value over the peak above it. On the extracted netlist it is two to two and a half times as large, and at most 0.123 of the peak at the corners run.
+The undershoot is the dip below the final value over the peak above it. On the extracted netlist it is at most 0.161 of the peak at the corners run.
 
-These come from the `make probes` runs of 2026-12-23, on the schematic netlist and, with `PROBE_NETLIST=build/signoff/ohmic_amp/netlists/ohmic_pair.spice`, on the netlist that `signoff run` extracted. `make test` recomputes the tt figures from the probe's waveform, and checks that the peak lies between half and all of 50 nA times the largest impedance of `vtop` from an ac run of the same bias (225 kΩ, so 11.3 mV, at tt). The same probe on a copy of the netlist without MCC, run on the same day, gave a 376 mV excursion and an undershoot of 0.62 of the peak at tt 27 °C, and a rail that did not settle at ss −40 °C 1.5 V.
+These come from the `make probes` runs of 2026-12-23, on the schematic netlist and, with `PROBE_NETLIST` set to a copy of `build/signoff/ohmic_amp/netlists/ohmic_pair.spice`, on the netlist that `signoff run` extracted. `make test` recomputes the tt figures from the probe's waveform, and checks that the peak lies between half and all of 50 nA times the largest impedance of `vtop` from an ac run of the same bias (53.9 kΩ at 251 kHz, so 2.70 mV, at tt).
 
 ## Layout
 
-`make layout` runs `layout/ohmic_pair.tcl` in Magic and writes `build/layout/ohmic_pair.gds`. The cell is 154.4 µm × 96.0 µm.
+`make layout` runs `layout/ohmic_pair.tcl` in Magic and writes `build/layout/ohmic_pair.gds`. The cell is 174.7 µm × 94.0 µm (16,436 µm²).
 
-The core devices form two rows of 51 columns each around MR's two units, which sit at the centre. Each row is the mirror image of its half and the upper row is the lower one turned by 180°, with M1 and M2 swapped, so every core device has its centroid at the array's centre. Each row ends in a dummy unit on both sides, whose terminals are tied to `vtop`. A closed n-tap ring on `vtop` encloses the core's n-well, with one more tap strip along the centre channel. MV sits in its own n-well on `vdd`, and a p-tap ring on `vss` encloses the whole cell. The nFET mirror is four rows of 2/8 µm fingers with the reference diode MN0 at the centre of the middle rows. Every port is labelled on metal in the top cell.
+The core devices form two rows of 58 columns. Each half row spreads its units of MT, MD, M1, M2 and MR evenly along its length, each row is the mirror image of its half, and the upper row is the lower one turned by 180° with M1 and M2 swapped, so every core device, MR included, has its centroid at the array's centre. Each row ends in a dummy unit on both sides, whose terminals are tied to `vtop`. A closed n-tap ring on `vtop` encloses the core's n-well, with one more tap strip along the centre channel. MV sits in its own n-well on `vdd`, and a p-tap ring on `vss` encloses the whole cell. The pFET mirror (MPL, MPD, MPB, between two dummies) and the folded stage (MS, MC, MB, MK, MX) share one row beside MV.
 
-In the `signoff run` of 2026-12-23 the layout had no DRC violation, LVS matched 18 devices and 8 ports, and the extraction found 2103 fF of wiring capacitance.
+The nFET mirror is four rows of 2/8 µm fingers. The reference diode MN0 sits at the centre of the two middle rows, MNB fills the first three rows, and the last row holds MNF's nine units with MNP at its end. CM lies just below the core's ring on the right, over the mirror rows, with its bottom plate tied to the ring.
+
+In the `signoff run` of 2026-12-23 the layout had no DRC violation, LVS matched 19 devices and 8 ports, and the extraction found 2667 fF of wiring capacitance.
 
 ## Not yet measured
 
