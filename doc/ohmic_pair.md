@@ -23,7 +23,7 @@ The fold works with currents in units of u = I_ref/4 = 18.75 nA. MNF sinks 9u fr
 
 ## Start-up
 
-MPD, MPB, MB, MX, MK and MNP form a self-biased loop that makes `vbp` and `vbn`. It has a second stable state at zero current, in which MC is off, MV is fully on, `vtop` sits at `vdd` and the tail saturates (DR16). The start-up device MS, a 1/4 µm nFET from `vdd` to `vbn` with its gate on `vbp`, leaves that state. While the loop is off, `vbp` follows `vdd` and `vbn` sits at ground, so MS conducts and lifts `vbn` until MC and MK turn on. Once the loop runs, `vbp` lies at most 0.26 V above `vbn` and MS carries at most 12.6 pA (ff 85 °C 1.8 V), which is 0.07 % of u. `make op` reports its current at every corner.
+MPD, MPB, MB, MX, MK and MNP form a self-biased loop that makes `vbp` and `vbn`. It has a second stable state at zero current, in which MC is off, MV is fully on, `vtop` sits at `vdd` and the tail saturates (DR16). The start-up device MS, a 1/4 µm nFET from `vdd` to `vbn` with its gate on `vbp`, leaves that state. While the loop is off, `vbp` follows `vdd` and `vbn` sits at ground, so MS conducts and lifts `vbn` until MC and MK turn on. Once the loop runs, `vbp` lies at most 0.26 V above `vbn` and MS carries at most 12.6 pA (ff 85 °C 1.8 V), which is 0.07 % of u. `make op` reports its current at every corner, and `make test` compares that figure at ff 85 °C 1.8 V with a lone device of MS's size biased at the cell's `vbp` and `vbn` (within 2 %).
 
 The `startup` testbench (`sim/benches/startup.spice`) ramps `vdd` and `iref` from zero in 10 µs with the inputs and `vcm` at 0.3 V, and prints the time from the end of the ramp until the tail current stays within 5 % of its operating-point value. After the loop starts, `vtop` falls from near `vdd` at the rate I_PL/C_M that MPL's 1u can slew the Miller capacitor, 5.8 mV/µs, and this slew sets the time. The project row `startup_time` holds it at 200 µs or less on the extracted cell at all 13 corners. In the `signoff run` of 2026-12-23 it was 23.4 µs to 85.3 µs.
 
