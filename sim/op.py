@@ -148,24 +148,30 @@ def corner_header(corner, netlist):
     ])
 
 
+def run_ngspice(folder, deck, log, label=""):
+    """Run one batch deck in its folder with one thread; return its standard output."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        raise OpError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise OpError(f"{label}ngspice timed out") from None
+    output = proc.stdout + proc.stderr
+    (folder / log).write_text(output)
+    if proc.returncode != 0 or re.search(r"^\s*(error|fatal)", output, re.I | re.M):
+        raise OpError(f"{label}ngspice failed, see {folder / log}")
+    return proc.stdout
+
+
 def run_corner(corner, netlist, out_dir):
     run_dir = out_dir / corner["name"]
     run_dir.mkdir(parents=True, exist_ok=True)
     body = DECK.read_text().split("\n", 1)[1]
     (run_dir / "deck.spice").write_text(corner_header(corner, netlist) + body)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run_dir, env=env,
-                              capture_output=True, text=True, timeout=300)
-    except FileNotFoundError:
-        raise OpError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise OpError(f"{corner['name']}: ngspice timed out") from None
-    (run_dir / "run.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or re.search(r"^\s*(error|fatal)", proc.stdout + proc.stderr, re.I | re.M):
-        raise OpError(f"{corner['name']}: ngspice failed, see {run_dir / 'run.log'}")
-    return parse_output(proc.stdout)
+    return parse_output(run_ngspice(run_dir, "deck.spice", "run.log", f"{corner['name']}: "))
 
 
 def evaluate(corners, netlist, out_dir, jobs):

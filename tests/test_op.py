@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -214,27 +213,25 @@ def test_startup_current_matches_a_lone_device(simulation_netlist, tmp_path):
     body = op.DECK.read_text().split("\n", 1)[1].split(".control")[0]
     probe = tmp_path / "nodes"
     probe.mkdir()
-    (probe / ".spiceinit").write_text("set num_threads=1\n")
     (probe / "deck.spice").write_text(header + body + ".control\noption numdgt=8\nop\n"
                                       "echo \"vbp = $&v(xdut.vbp)\"\necho \"vbn = $&v(xdut.vbn)\"\n.endc\n.end\n")
     print("op: node voltages of vbp and vbn", flush=True)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=probe, capture_output=True, text=True, timeout=300)
-    nodes = dict(re.findall(r"^(vbp|vbn) = (\S+)$", result.stdout, re.M))
-    assert set(nodes) == {"vbp", "vbn"}, result.stdout[-2000:]
+    stdout = op.run_ngspice(probe, "deck.spice", "run.log")
+    nodes = dict(re.findall(r"^(vbp|vbn) = (\S+)$", stdout, re.M))
+    assert set(nodes) == {"vbp", "vbn"}, stdout[-2000:]
 
     # bias one device of MS's size at those voltages
     width, length = op.device_widths(simulation_netlist.read_text())["MS"]
     lone = tmp_path / "lone"
     lone.mkdir()
-    (lone / ".spiceinit").write_text("set num_threads=1\n")
     (lone / "deck.spice").write_text(header.replace(f".include {simulation_netlist}", "") +
                                      f"xms vdd g s 0 sky130_fd_pr__nfet_01v8 W={width} L={length}\n"
                                      f"vdd vdd 0 {corner['vdd']}\nvg g 0 {nodes['vbp']}\nvs s 0 {nodes['vbn']}\n"
                                      ".control\nop\necho \"i_lone = $&@m.xms.msky130_fd_pr__nfet_01v8[id]\"\n.endc\n.end\n")
     print("op: lone start-up device", flush=True)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=lone, capture_output=True, text=True, timeout=300)
-    found = re.search(r"^i_lone = (\S+)$", result.stdout, re.M)
-    assert found, result.stdout[-2000:]
+    stdout = op.run_ngspice(lone, "deck.spice", "run.log")
+    found = re.search(r"^i_lone = (\S+)$", stdout, re.M)
+    assert found, stdout[-2000:]
     print(f"op: runner {reported:.4g} A, lone device {float(found.group(1)):.4g} A", flush=True)
     assert reported > 1e-13
     assert reported == pytest.approx(float(found.group(1)), rel=0.02)

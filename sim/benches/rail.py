@@ -3,11 +3,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "sim"))
+from op import OpError as BenchError, join_continuations, run_ngspice  # noqa: E402
+
 FRAME = ROOT / "sim" / "benches" / "rail.spice"
 FIGURES = ("mr_vsd_mv", "tail_share", "vtop", "i_replica_na", "i_bsat_na", "i_t_na", "ibsat_over_it")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -21,22 +23,6 @@ GROUPS = {
 }
 
 
-class BenchError(Exception):
-    pass
-
-
-def join_cards(text):
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not cards:
-                raise BenchError("continuation line before any card")
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line.strip())
-    return cards
-
-
 def net_name(net):
     # with rc extraction the other pieces of a net are NET__1, NET__2, ...
     return net.lower().split("__")[0]
@@ -45,7 +31,7 @@ def net_name(net):
 def read_devices(text):
     """Return the MOS devices of a flat cell netlist."""
     devices = []
-    for card in join_cards(text):
+    for card in (line.strip() for line in join_continuations(text)):
         match = CARD.match(card)
         if not match:
             continue
@@ -144,19 +130,7 @@ def run(header, netlist, vcm, folder):
     folder = Path(folder)
     deck = folder / "rail_ratio.spice"
     deck.write_text(build_deck(header, netlist, vcm, FRAME.read_text()))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise BenchError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError("ngspice timed out") from None
-    output = proc.stdout + proc.stderr
-    (folder / "rail_ratio.log").write_text(output)
-    if proc.returncode != 0 or re.search(r"^\s*(error|fatal)", output, re.I | re.M):
-        raise BenchError(f"ngspice failed, see {folder / 'rail_ratio.log'}")
-    return parse_figures(proc.stdout)
+    return parse_figures(run_ngspice(folder, deck.name, "rail_ratio.log"))
 
 
 def main():
