@@ -6,7 +6,7 @@ NETLIST := build/netlist/ohmic_pair.spice
 
 .PHONY: all netlist layout op probes test signoff lock clean
 
-all: netlist layout
+all: netlist layout benches
 
 include xschem/xschem.mk
 include layout/layout.mk
@@ -26,7 +26,7 @@ probes: $(PROBE_NETLIST)
 	@for corner in $(PROBE_STEP_CORNERS); do sh sim/probes/run.sh rail_step $$corner $(PROBE_NETLIST) || exit 1; done
 	@for corner in $(PROBE_RAMP_CORNERS); do sh sim/probes/run.sh startup_ramps $$corner $(PROBE_NETLIST) || exit 1; done
 
-test: $(NETLIST)
+test: $(NETLIST) benches
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -25,3 +25,19 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschem.mk
 # fail on a missing subcircuit or on top-level code
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem: no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -qi '^\.\(include\|lib\|end\)\b' $@ || { echo "xschem: top-level code in $@"; rm -f $@; exit 1; }
+
+# testbenches: the xschem netlist of each CACE testbench, converted into a
+# plain deck (numeric placeholders become parameters, CACE's lines are dropped)
+XSCHEM_BENCHES := linrange
+
+.PHONY: benches
+benches: $(XSCHEM_BENCHES:%=build/benches/%.spice)
+
+build/benches/%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym) xschem/xschem.mk sim/cace_deck.py
+	@echo "xschem: testbench $*"
+	@rm -f $@
+	@mkdir -p $(@D)/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 0; set lvs_netlist 0; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
+	  -o $(abspath $(@D)/xschem) -N tb_$*.spice $<
+	$(PYTHON) sim/cace_deck.py $(@D)/xschem/tb_$*.spice --source $< -o $@
