@@ -1,0 +1,230 @@
+"""Linear-range bench of ohmic_pair in both tail modes."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "sim"))
+sys.path.insert(0, str(ROOT / "sim" / "benches"))
+from op import OpError as BenchError, run_ngspice  # noqa: E402
+from rail import find_group, read_devices  # noqa: E402
+
+DECK = ROOT / "build" / "benches" / "linrange.spice"
+SCHEMATIC_REPLICA = "@m.xdut.xmr.msky130_fd_pr__pfet_01v8[id]"
+MODES = ("ohmic", "saturated")
+COLUMNS = ("v-sweep", "i_out", "vtop", "i_replica")
+LEVEL = 0.95
+MIN_POINTS = 21
+FIGURES = ("v5_ratio", "v5_ohmic_mv", "v5_saturated_mv", "vl_ohmic_mv", "vl_saturated_mv", "vl_ratio", "ibsat_na",
+           "gm0_ohmic_ns", "gm0_saturated_ns", "gm0_over_max_ohmic", "gm0_over_max_saturated",
+           "vtop_ohmic", "vtop_saturated", "replica_drift_pct")
+
+
+# Sweep files
+
+def read_sweep(path):
+    """Return {column: [values]} from a wrdata file with vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no sweep file {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0]) != COLUMNS:
+        raise BenchError(f"{path.name}: header is not {' '.join(COLUMNS)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(COLUMNS):
+            raise BenchError(f"{path.name}: line {number} has {len(fields)} fields")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path.name}: line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path.name}: line {number} is not finite")
+        rows.append(row)
+    if len(rows) < MIN_POINTS:
+        raise BenchError(f"{path.name}: {len(rows)} points, fewer than {MIN_POINTS}")
+    sweep = {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
+    x = sweep["v-sweep"]
+    if any(b <= a for a, b in zip(x, x[1:])):
+        raise BenchError(f"{path.name}: the sweep does not rise")
+    return sweep
+
+
+# Measurements
+
+def transconductance(x, current):
+    """Return dI/dV at each point: central differences, one-sided at the ends."""
+    last = len(x) - 1
+    gm = []
+    for k in range(len(x)):
+        a, b = max(k - 1, 0), min(k + 1, last)
+        gm.append((current[b] - current[a]) / (x[b] - x[a]))
+    return gm
+
+
+def zero_index(x):
+    """Return the index of the sweep point at 0 V."""
+    step = min(b - a for a, b in zip(x, x[1:]))
+    index = min(range(len(x)), key=lambda k: abs(x[k]))
+    if abs(x[index]) > 1e-3 * step:
+        raise BenchError("the sweep has no point at 0 V")
+    return index
+
+
+def v5(x, gm):
+    """Return V_5%: the lesser |x| on the two sides at which G_m falls below 95 % of its largest value."""
+    top = max(gm)
+    if top <= 0:
+        raise BenchError("G_m is nowhere positive")
+    level = LEVEL * top
+    start = zero_index(x)
+    # peaks off zero by more than 5 %
+    if gm[start] < level:
+        return 0.0
+    sides = []
+    for step, side in ((1, "positive"), (-1, "negative")):
+        k = start
+        while 0 <= k + step < len(x) and gm[k + step] >= level:
+            k += step
+        if not 0 <= k + step < len(x):
+            raise BenchError(f"G_m stays within 5 % to the end of the sweep on the {side} side")
+        # interpolate the 95 % crossing between the two points around it
+        j = k + step
+        crossing = x[k] + (level - gm[k]) * (x[j] - x[k]) / (gm[j] - gm[k])
+        sides.append(abs(crossing))
+    return min(sides)
+
+
+def half_swing(current):
+    """Return half the output swing between the sweep's ends."""
+    return (current[-1] - current[0]) / 2
+
+
+def drift(values):
+    """Return (largest - least) / mean of a positive quantity."""
+    mean = sum(values) / len(values)
+    if min(values) <= 0:
+        raise BenchError("the replica current is not positive over the sweep")
+    return (max(values) - min(values)) / mean
+
+
+def measure(sweep):
+    """Return the figures of one tail mode."""
+    x, current = sweep["v-sweep"], sweep["i_out"]
+    gm = transconductance(x, current)
+    start = zero_index(x)
+    if gm[start] <= 0:
+        raise BenchError("G_m(0) is not positive")
+    return {
+        "v5": v5(x, gm),
+        "half_swing": half_swing(current),
+        "gm0": gm[start],
+        "gm0_over_max": gm[start] / max(gm),
+        "vtop": sweep["vtop"][start],
+        "drift": drift(sweep["i_replica"]),
+    }
+
+
+def figures(ohmic, saturated):
+    """Return the printed figures from the two modes' measurements.
+
+    I_b,sat is half the output swing of the saturated mode, whose tail saturates
+    over the whole sweep; V_L of each mode is I_b,sat / G_m(0).
+    """
+    if saturated["v5"] <= 0:
+        raise BenchError("V_5% of the saturated mode is zero")
+    ibsat = saturated["half_swing"]
+    if ibsat <= 0:
+        raise BenchError("the saturated mode's output swing is not positive")
+    vl_ohmic, vl_saturated = ibsat / ohmic["gm0"], ibsat / saturated["gm0"]
+    return {
+        "v5_ratio": ohmic["v5"] / saturated["v5"],
+        "v5_ohmic_mv": 1e3 * ohmic["v5"],
+        "v5_saturated_mv": 1e3 * saturated["v5"],
+        "vl_ohmic_mv": 1e3 * vl_ohmic,
+        "vl_saturated_mv": 1e3 * vl_saturated,
+        "vl_ratio": vl_ohmic / vl_saturated,
+        "ibsat_na": 1e9 * ibsat,
+        "gm0_ohmic_ns": 1e9 * ohmic["gm0"],
+        "gm0_saturated_ns": 1e9 * saturated["gm0"],
+        "gm0_over_max_ohmic": ohmic["gm0_over_max"],
+        "gm0_over_max_saturated": saturated["gm0_over_max"],
+        "vtop_ohmic": ohmic["vtop"],
+        "vtop_saturated": saturated["vtop"],
+        "replica_drift_pct": 100 * max(ohmic["drift"], saturated["drift"]),
+    }
+
+
+# Deck
+
+def header_parameters(header_text):
+    return {match.group(1).lower() for match in re.finditer(r"^\.param\s+(\w+)\s*=", header_text, re.I | re.M)}
+
+
+def replica_lines(line, tokens):
+    """Return the line with the schematic's replica current replaced by the netlist's devices."""
+    stripped = line.strip().lower()
+    if stripped.startswith("save "):
+        return line.replace(SCHEMATIC_REPLICA, " ".join(tokens)), "save"
+    if re.match(r"^let\s+i_replica\s*=", stripped):
+        return line.replace(SCHEMATIC_REPLICA, " + ".join(tokens)), "let"
+    raise BenchError(f"the replica current stands in an unexpected line: {line.strip()!r}")
+
+
+def build_deck(header, netlist, deck_text):
+    """Return the bench deck: header, netlist and the converted testbench with the netlist's replica."""
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("the converted deck has no title line")
+    if not any(line.strip().lower() == ".end" for line in lines):
+        raise BenchError("the converted deck has no .end")
+    devices = read_devices(Path(netlist).read_text())
+    tokens = [f"@m.xdut.{device['name']}.msky130_fd_pr__pfet_01v8[id]" for device in find_group(devices, "replica")]
+    supplied = header_parameters(Path(header).read_text())
+    body, kinds = [], []
+    for line in lines[1:]:
+        match = re.match(r"^\.param\s+(\w+)\s*=", line, re.I)
+        # keep a default only where the header does not set the parameter
+        if match and match.group(1).lower() in supplied:
+            continue
+        if SCHEMATIC_REPLICA in line:
+            line, kind = replica_lines(line, tokens)
+            kinds.append(kind)
+        body.append(line)
+    if "save" not in kinds or "let" not in kinds:
+        raise BenchError("the converted deck neither saves nor sums the replica current")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def run(header, netlist, folder, deck_path=DECK):
+    folder = Path(folder)
+    deck_path = Path(deck_path)
+    if not deck_path.is_file():
+        raise BenchError(f"{deck_path} is not built; run make all")
+    for mode in MODES:
+        (folder / f"linrange_{mode}.txt").unlink(missing_ok=True)
+    (folder / "linrange.spice").write_text(build_deck(header, netlist, deck_path.read_text()))
+    run_ngspice(folder, "linrange.spice", "linrange.log", "linrange: ")
+    ohmic, saturated = (measure(read_sweep(folder / f"linrange_{mode}.txt")) for mode in MODES)
+    return figures(ohmic, saturated)
+
+
+def main():
+    try:
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not set: {', '.join(missing)}")
+        values = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    except (BenchError, OSError) as error:
+        print(f"linrange: error: {error}", file=sys.stderr)
+        return 1
+    for name in FIGURES:
+        print(f"{name} = {values[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+# Synthetic transconductor curves for the V_5% measurement
+#
+# kind "tanh":   i = tanh(a*(x - shift)/2)
+# kind "ohmic":  i = sinh(u)/(beta + cosh(u)), u = a*x/2 (the ohmic pair's closed form)
+# kind "notch":  tanh with a Gaussian dip of the transconductance, depth chosen so
+#                that G_m falls to `floor` of its largest value at x0
+# step and span give the sweep grid in volts; replica_spread spreads i_replica linearly
+
+[tanh_fine]
+kind = "tanh"
+a = 20.0
+step = 0.001
+
+[tanh_coarse]
+kind = "tanh"
+a = 20.0
+step = 0.004
+
+[shift_positive]
+kind = "tanh"
+a = 20.0
+shift = 0.005
+step = 0.001
+
+[shift_negative]
+kind = "tanh"
+a = 20.0
+shift = -0.005
+step = 0.001
+
+[ohmic_design]
+kind = "ohmic"
+a = 20.0
+beta = 2.0
+step = 0.001
+
+[over_linearized]
+kind = "ohmic"
+a = 20.0
+beta = 4.0
+step = 0.001
+
+[notch_positive_past]
+kind = "notch"
+a = 5.0
+x0 = 0.04
+sigma = 0.008
+floor = 0.949
+step = 0.001
+
+[notch_positive_short]
+kind = "notch"
+a = 5.0
+x0 = 0.04
+sigma = 0.008
+floor = 0.951
+step = 0.001
+
+[notch_negative_past]
+kind = "notch"
+a = 5.0
+x0 = -0.04
+sigma = 0.008
+floor = 0.949
+step = 0.001
+
+[notch_negative_short]
+kind = "notch"
+a = 5.0
+x0 = -0.04
+sigma = 0.008
+floor = 0.951
+step = 0.001
+
+[narrow_sweep]
+kind = "tanh"
+a = 20.0
+step = 0.001
+span = 0.01
+
+[no_zero_point]
+kind = "tanh"
+a = 20.0
+step = 0.001
+offset = 0.0005
+
+[drifting_replica]
+kind = "tanh"
+a = 20.0
+step = 0.001
+replica_spread = 0.03

@@ -1,0 +1,338 @@
+"""Linear-range bench: V_5%, V_L, drift and the deck."""
+
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+import op
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "linrange"
+sys.path.insert(0, str(ROOT / "sim" / "benches"))
+import linrange  # noqa: E402
+
+CURVES = tomllib.loads((CASES / "curves.toml").read_text())
+V5_TANH = 2 * math.atanh(math.sqrt(0.05))
+
+
+# Synthetic curves
+
+def tanh_gm(a, x):
+    return a / 2 / math.cosh(a * x / 2) ** 2
+
+
+def ohmic_gm(a, beta, x):
+    u = a * x / 2
+    return a / 2 * (beta * math.cosh(u) + 1) / (beta + math.cosh(u)) ** 2
+
+
+def ohmic_beta(a, ratio):
+    """Return beta at which the ohmic closed form has G_m(0)/G_m,max = ratio."""
+    grid = [k * 1e-4 for k in range(0, 4001)]
+    low, high = 2.0, 6.0
+    for _ in range(60):
+        beta = (low + high) / 2
+        top = max(ohmic_gm(a, beta, x) for x in grid)
+        if ohmic_gm(a, beta, 0) / top > ratio:
+            low = beta
+        else:
+            high = beta
+    return (low + high) / 2
+
+
+def notch_depth(spec):
+    """Return the dip that takes G_m to `floor` of its peak near x0."""
+    a, x0, sigma = spec["a"], spec["x0"], spec["sigma"]
+    grid = [x0 + sigma * k / 100 for k in range(-300, 301)]
+    target = spec["floor"] * tanh_gm(a, 0)
+    low, high = 0.0, tanh_gm(a, 0)
+    for _ in range(60):
+        depth = (low + high) / 2
+        bottom = min(tanh_gm(a, x) - depth * math.exp(-((x - x0) / sigma) ** 2 / 2) for x in grid)
+        if bottom > target:
+            low = depth
+        else:
+            high = depth
+    return (low + high) / 2
+
+
+def curve(spec):
+    """Return the output current as a function of the input difference."""
+    a = spec["a"]
+    if spec["kind"] == "tanh":
+        shift = spec.get("shift", 0.0)
+        return lambda x: math.tanh(a * (x - shift) / 2)
+    if spec["kind"] == "ohmic":
+        beta = spec["beta"] if "beta" in spec else ohmic_beta(a, spec["gm0_over_max"])
+        return lambda x: math.sinh(a * x / 2) / (beta + math.cosh(a * x / 2))
+    if spec["kind"] == "notch":
+        depth, x0, sigma = notch_depth(spec), spec["x0"], spec["sigma"]
+        return lambda x: (math.tanh(a * x / 2)
+                          - depth * sigma * math.sqrt(math.pi / 2) * math.erf((x - x0) / (sigma * math.sqrt(2))))
+    raise ValueError(spec["kind"])
+
+
+def render(name, folder):
+    """Write a curve of curves.toml as a wrdata file; return its path."""
+    spec = CURVES[name]
+    step, span, offset = spec["step"], spec.get("span", 0.4), spec.get("offset", 0.0)
+    n = round(span / step)
+    current = curve(spec)
+    spread = spec.get("replica_spread", 0.0)
+    lines = [" ".join(linrange.COLUMNS)]
+    for k in range(-n, n + 1):
+        x = k * step + offset
+        replica = 1.5e-7 * (1 + spread * (k + n) / (2 * n))
+        lines.append(f"{x:.12e} {1e-7 * current(x):.12e} {1.0:.12e} {replica:.12e}")
+    path = Path(folder) / f"{name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def measured(name, folder):
+    return linrange.measure(linrange.read_sweep(render(name, folder)))
+
+
+# V_5% against closed forms
+
+def test_tanh_against_the_closed_form(tmp_path):
+    print("linrange: tanh, a = 20 /V, 1 mV grid")
+    assert measured("tanh_fine", tmp_path)["v5"] == pytest.approx(V5_TANH / 20, rel=1e-3)
+
+
+def test_coarse_grid_is_interpolated(tmp_path):
+    exact = V5_TANH / 20
+    got = measured("tanh_coarse", tmp_path)["v5"]
+    assert got == pytest.approx(exact, rel=0.01)
+    # the grid point past the crossing alone would miss by more than 1 %
+    assert abs(math.ceil(exact / 0.004) * 0.004 - exact) / exact > 0.01
+
+
+def test_design_ratio_against_the_closed_form(tmp_path):
+    ohmic, saturated = measured("ohmic_design", tmp_path), measured("tanh_fine", tmp_path)
+    figures = linrange.figures(ohmic, saturated)
+    # beta = 2: V_5% = 1.235 * 2/a, against 0.2275 * 2/a for the saturated tail
+    assert figures["v5_ohmic_mv"] == pytest.approx(1e3 * 1.235 * 2 / 20, rel=3e-3)
+    assert figures["v5_saturated_mv"] == pytest.approx(1e3 * 0.2275 * 2 / 20, rel=3e-3)
+    assert figures["v5_ratio"] == pytest.approx(1.235 / 0.2275, rel=5e-3)
+
+
+@pytest.mark.parametrize("name", ["shift_positive", "shift_negative"])
+def test_lesser_side_wins_in_both_orders(tmp_path, name):
+    # crossings at shift +/- V_5%(tanh): the nearer one is 5 mV closer to zero
+    assert measured(name, tmp_path)["v5"] == pytest.approx(V5_TANH / 20 - 0.005, rel=2e-3)
+
+
+@pytest.mark.parametrize("side", ["positive", "negative"])
+def test_dip_just_past_the_line_sets_v5(tmp_path, side):
+    past = measured(f"notch_{side}_past", tmp_path)["v5"]
+    short = measured(f"notch_{side}_short", tmp_path)["v5"]
+    assert 0.030 < past < 0.040
+    # a dip that stays above the line leaves the tanh crossing
+    assert short == pytest.approx(V5_TANH / 5, rel=2e-3)
+
+
+def test_peak_off_zero_gives_zero(tmp_path):
+    ohmic = measured("over_linearized", tmp_path)
+    assert ohmic["v5"] == 0.0
+    assert linrange.figures(ohmic, measured("tanh_fine", tmp_path))["v5_ratio"] == 0.0
+
+
+@pytest.mark.parametrize("ratio, zero", [(0.949, True), (0.951, False)])
+def test_peak_just_past_the_line_at_zero(tmp_path, ratio, zero):
+    CURVES["edge"] = {"kind": "ohmic", "a": 20.0, "gm0_over_max": ratio, "step": 0.001}
+    ohmic = measured("edge", tmp_path)
+    assert ohmic["gm0_over_max"] == pytest.approx(ratio, abs=2e-4)
+    assert (ohmic["v5"] == 0.0) is zero
+
+
+# V_L, I_b,sat and drift
+
+def test_linear_range_hand_check(tmp_path):
+    figures = linrange.figures(measured("ohmic_design", tmp_path), measured("tanh_fine", tmp_path))
+    # I_b,sat = tanh(4) of 100 nA; V_L = 2/a saturated, 6/a ohmic at beta = 2
+    assert figures["ibsat_na"] == pytest.approx(100 * math.tanh(4), rel=1e-6)
+    assert figures["vl_saturated_mv"] == pytest.approx(1e3 * 2 / 20, rel=2e-3)
+    assert figures["vl_ohmic_mv"] == pytest.approx(1e3 * 6 / 20, rel=2e-3)
+    assert figures["vl_ratio"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_replica_drift(tmp_path):
+    assert measured("drifting_replica", tmp_path)["drift"] == pytest.approx(0.03 / 1.015, rel=1e-6)
+    assert measured("tanh_fine", tmp_path)["drift"] == 0.0
+
+
+def test_drift_takes_the_greater_mode_in_both_orders(tmp_path):
+    steady, drifting = measured("tanh_fine", tmp_path), measured("drifting_replica", tmp_path)
+    expected = 100 * 0.03 / 1.015
+    assert linrange.figures(steady, drifting)["replica_drift_pct"] == pytest.approx(expected)
+    assert linrange.figures(drifting, steady)["replica_drift_pct"] == pytest.approx(expected)
+
+
+# Missing or garbled input
+
+def garble(tmp_path, change):
+    lines = render("tanh_fine", tmp_path).read_text().splitlines()
+    change(lines)
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def set_field(lines, row, column, text):
+    fields = lines[row].split()
+    fields[column] = text
+    lines[row] = " ".join(fields)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: set_field(lines, 12, 2, "1.0e+OO"), "not numeric"),
+    (lambda lines: set_field(lines, 30, 1, "nan"), "not finite"),
+    (lambda lines: lines.__setitem__(40, " ".join(lines[40].split()[:3])), "has 3 fields"),
+    (lambda lines: lines.__setitem__(slice(1, None), lines[:0:-1]), "does not rise"),
+    (lambda lines: lines.__delitem__(slice(15, None)), "fewer than"),
+    (lambda lines: [set_field(lines, row, 3, "0") for row in range(1, len(lines))], "replica current is not positive"),
+])
+def test_garbled_sweep_fails(tmp_path, change, message):
+    with pytest.raises(linrange.BenchError, match=message):
+        linrange.measure(linrange.read_sweep(garble(tmp_path, change)))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent.txt", "no sweep file"),
+    ("header_only.txt", "fewer than"),
+    ("wrong_header.txt", "header is not"),
+])
+def test_bad_sweep_file_fails(case, message):
+    with pytest.raises(linrange.BenchError, match=message):
+        linrange.read_sweep(CASES / case)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("narrow_sweep", "to the end of the sweep"),
+    ("no_zero_point", "no point at 0 V"),
+])
+def test_unmeasurable_curve_fails(tmp_path, name, message):
+    with pytest.raises(linrange.BenchError, match=message):
+        measured(name, tmp_path)
+
+
+def test_saturated_mode_without_v5_fails(tmp_path):
+    over = measured("over_linearized", tmp_path)
+    with pytest.raises(linrange.BenchError, match="saturated mode is zero"):
+        linrange.figures(measured("tanh_fine", tmp_path), over)
+
+
+def test_unset_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert linrange.main() == 1
+    assert "not set" in capsys.readouterr().err
+
+
+# Deck
+
+DECK_TEXT = "\n".join([
+    "* linrange: test deck",
+    ".param iref=75n",
+    ".param vcm=0.15",
+    ".control",
+    f"save all {linrange.SCHEMATIC_REPLICA}",
+    f"let i_replica = {linrange.SCHEMATIC_REPLICA}",
+    ".endc",
+    ".end",
+])
+
+
+def test_deck_sums_the_extracted_replica(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.param vcm=0.4\n")
+    deck = linrange.build_deck(header, ROOT / "tests" / "cases" / "rail" / "flat_cell.spice", DECK_TEXT)
+    lines = deck.splitlines()
+    assert "save all @m.xdut.x2.msky130_fd_pr__pfet_01v8[id] @m.xdut.x3.msky130_fd_pr__pfet_01v8[id]" in lines
+    assert "let i_replica = @m.xdut.x2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.x3.msky130_fd_pr__pfet_01v8[id]" in lines
+    # the header's vcm replaces the deck's default, the other default stays
+    assert ".param vcm=0.15" not in lines and ".param iref=75n" in lines
+
+
+@pytest.mark.parametrize("text, message", [
+    (DECK_TEXT.replace(f"let i_replica = {linrange.SCHEMATIC_REPLICA}", "let i_replica = 0"), "neither saves nor sums"),
+    (DECK_TEXT.replace("let i_replica", "let i_other"), "unexpected line"),
+    (DECK_TEXT.replace("* linrange: test deck", "linrange"), "no title line"),
+    (DECK_TEXT.replace(".end", ""), "no .end"),
+])
+def test_bad_deck_fails(tmp_path, text, message):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(linrange.BenchError, match=message):
+        linrange.build_deck(header, ROOT / "tests" / "cases" / "rail" / "flat_cell.spice", text)
+
+
+def test_cell_without_replica_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(linrange.BenchError, match="no replica device"):
+        linrange.build_deck(header, ROOT / "tests" / "cases" / "rail" / "no_replica.spice", DECK_TEXT)
+
+
+# Second simulation: G_m(0) of the sweep against ngspice's small-signal analysis
+
+AC_DECK = """* ohmic_pair small-signal G_m at dVin = 0, both tail modes
+.include {header}
+.include {netlist}
+.param vcm=0.15 iref=75n
+xdut vdd vss inp inn vcm outp outn iref ohmic_pair
+vvdd vdd 0 {{vdd}}
+vvss vss 0 0
+iref vdd iref {{iref}}
+vcm vcm 0 {{vcm}}
+vshift cmi vcm 0
+vd vd 0 0 ac 1
+einp inp cmi vd 0 0.5
+einn inn cmi vd 0 -0.5
+voutp outp 0 0
+voutn outn 0 0
+.control
+ac lin 1 1 1
+let gm = real(i(voutn) - i(voutp))
+echo "gm_ohmic_s = $&gm"
+alter vshift dc=-0.15
+ac lin 1 1 1
+let gm = real(i(voutn) - i(voutp))
+echo "gm_saturated_s = $&gm"
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def tt_runs(tmp_path_factory, simulation_netlist):
+    """The bench and the small-signal deck at tt on the schematic netlist."""
+    if not linrange.DECK.is_file():
+        pytest.fail(f"{linrange.DECK} is not built; run make all")
+    folder = tmp_path_factory.mktemp("linrange_tt")
+    corner = {"name": "tt_27_1v8", "process": "tt", "temp": 27, "vdd": 1.8}
+    header = folder / "header.spice"
+    header.write_text("\n".join(line for line in op.corner_header(corner, simulation_netlist).splitlines()
+                                if not line.startswith(".include")) + "\n")
+    print("linrange: sweep and small-signal G_m at tt")
+    values = linrange.run(header, simulation_netlist, folder)
+    (folder / "ac.spice").write_text(AC_DECK.format(header=header, netlist=simulation_netlist))
+    output = op.run_ngspice(folder, "ac.spice", "ac.log")
+    return values, output
+
+
+@pytest.mark.parametrize("mode", ["ohmic", "saturated"])
+def test_gm0_against_small_signal(tt_runs, mode):
+    values, output = tt_runs
+    gm = 1e9 * float(output.split(f"gm_{mode}_s = ")[1].split()[0])
+    assert values[f"gm0_{mode}_ns"] == pytest.approx(gm, rel=0.005)
+
+
+def test_both_modes_share_the_rail(tt_runs):
+    # the saturated mode lowers the inputs, not vcm, so vtop stays (DR11)
+    values, _ = tt_runs
+    assert values["vtop_saturated"] == pytest.approx(values["vtop_ohmic"], abs=2e-3)

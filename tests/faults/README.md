@@ -5,4 +5,4 @@ Each patch here plants one deliberate test bug in a copy of the project and has 
 | Patch | Deliberate bug | Must fail |
 |---|---|---|
 | `no_startup.patch` | removes the start-up device MS from the schematic and the layout of `ohmic_pair` | `spec:startup_time` |
-
+| `tail_width_x4.patch` | scales the tail MT of `ohmic_pair` to four times its width (128 units in place of 32) in the schematic and the layout, and leaves MD alone, so I_b,sat/I_t is about 16 | `spec:v5_ratio` |
