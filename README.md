@@ -8,11 +8,12 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 
 | Command | What it does |
 |---|---|
-| `make` | builds every netlist and layout from source with the default specification, into `build/` |
+| `make` | builds every netlist, layout and converted testbench deck from source with the default specification, into `build/` |
 | `make test` | runs the tests |
 | `make op` | runs the operating point of the schematic at all 13 corners and writes `doc/ohmic_pair_op.md` |
 | `make probes` | runs the design probes of the rail driver (the plain follower, a load step on `vtop` at five corners, and the power-up at three supply ramp times at three corners) |
 | `make layout` | draws every layout in Magic, into `build/layout/` |
+| `make benches` | netlists each xschem testbench and converts it into a plain deck in `build/benches/` |
 | `make signoff` | builds, then runs `signoff run signoff/ohmic_amp.toml` |
 
 `.ci/run` installs what the project uses (Debian packages and a Python virtual environment in `.venv`), runs `make` and `make test`, runs the whole sign-off and prints `signoff/pending`.
@@ -31,15 +32,15 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists every figure not yet met and every part of the plan not yet built. CI prints that list.
 
-CACE is not yet used. The datasheet will be made by CACE from PyPI, or by the plain ngspice decks where CACE fails, and that part will say which.
+The testbenches are drawn in xschem in the form that CACE reads, with `CACE{name}` placeholders. `sim/cace_deck.py` converts each netlist into a plain deck: a placeholder with a numeric default, such as `CACE{vcm=0.15}`, becomes a parameter, CACE's own library, include, temperature, seed and data-file lines are dropped, and the cells are left to the netlist under test. CACE itself is not yet run. The datasheet will be made by CACE from PyPI, or by the plain ngspice decks where CACE fails, and that part will say which.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | schematics and symbols |
+| `xschem/` | schematics, symbols and testbenches (`tb_*.sch`) |
 | `layout/` | Magic Tcl layout generators |
-| `sim/` | the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, and `startup.spice`, the power-up from a supply ramp) and the design probes in `sim/probes/` |
+| `sim/` | the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L), the testbench converter `cace_deck.py` and the design probes in `sim/probes/` |
 | `signoff/` | sign-off configuration, the copy of the locked specification and the pending list |
 | `doc/` | user guide and design review table |
 | `tests/` | tests; own inputs in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |

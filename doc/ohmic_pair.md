@@ -166,6 +166,90 @@ The nFET mirror is four rows of 2/8 µm fingers. The reference diode MN0 sits at
 
 In the `signoff run` of 2026-12-23 the layout had no DRC violation, LVS matched 19 devices and 8 ports, and the extraction found 2667 fF of wiring capacitance.
 
-## Not yet measured
+## Linear range
 
-The linear range and the V_5% ratio of the extracted cell in both tail modes come with the linrange testbench, which is not built yet (`signoff/pending`).
+The testbench `xschem/tb_linrange.sch` measures the pair's transconductance over the input difference in both tail modes. It is drawn with CACE placeholders, and `make benches` converts its netlist into the plain deck `build/benches/linrange.spice` (Design review of the plan, DR7). The bench command `sim/benches/linrange.py` runs that deck on the netlist under test and prints the figures. On the extracted netlist it replaces the schematic's replica current by the sum of MR's units, found by their connections as in the rail bench.
+
+| Source | Value | Role |
+|---|---|---|
+| Vvdd | `CACE{vdd}`, the corner's supply | `vdd` |
+| Iref | `CACE{iref=75n}` | reference into `iref` |
+| Vcm | `CACE{vcm=0.15}` | replica gate `vcm` |
+| Vshift | 0 V (ohmic mode), −0.15 V (saturated mode) | input common mode `cmi` against `vcm` |
+| Vd, Einp, Einn | −0.4 V to 0.4 V in 1 mV steps | `inp` = `cmi` + ΔV_in/2, `inn` = `cmi` − ΔV_in/2 |
+| Voutp, Voutn | `CACE{vdrain=0}` | drains held |
+
+The saturated mode lowers both inputs by 150 mV and keeps `vcm`, so `vtop` stays where the ohmic mode has it (DR11). The pair then carries far more than I_t, and MT saturates.
+
+| Figure | Definition |
+|---|---|
+| I_out | I(`outn`) − I(`outp`) |
+| G_m | dI_out/dΔV_in by central differences on the sweep grid |
+| `v5_ohmic_mv`, `v5_saturated_mv` | V_5%: on each side of ΔV_in = 0, the input difference at which G_m falls below 95 % of its largest value over the sweep, interpolated linearly between the two grid points around the crossing (DR12); the lesser of the two sides. It is 0 when G_m(0) is already more than 5 % below the peak. |
+| `v5_ratio` | V_5% of the ohmic mode over V_5% of the saturated mode |
+| `ibsat_na` | I_b,sat, half the output swing of the saturated mode between the sweep's ends |
+| `vl_ohmic_mv`, `vl_saturated_mv`, `vl_ratio` | V_L = I_b,sat/G_m(0) of each mode, and their ratio |
+| `gm0_ohmic_ns`, `gm0_saturated_ns` | G_m(0) |
+| `gm0_over_max_ohmic`, `gm0_over_max_saturated` | G_m(0)/G_m,max |
+| `vtop_ohmic`, `vtop_saturated` | `vtop` at ΔV_in = 0 |
+| `replica_drift_pct` | (largest − least)/mean of MR's current over the sweep, the greater of the two modes (DR1) |
+
+A sweep file with a missing, cut, garbled or non-finite line, a sweep without a point at 0 V, or a G_m that stays within 5 % to the end of the sweep stops the bench with an error.
+
+### Results
+
+Three rows use the bench on the extracted cell at all 13 corners: the specification's `v5_ratio` (at least 3) at the bench's own common mode, the floor of 0.15 V (DR3), and the project rows `v5_ratio_high_cm` (at least 3, V_CM = 0.4 V) and `replica_drift` (at most 2 %, both common modes). All three were met in the `signoff run` of 2026-12-24, with the figures below.
+
+| Corner | Ratio, V_CM 0.15 V | V_5% ohmic (mV) | V_5% saturated (mV) | G_m(0)/G_m,max ohmic | Ratio, V_CM 0.4 V | V_5% ohmic (mV) | V_5% saturated (mV) | G_m(0)/G_m,max ohmic |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 °C 1.8 V | 4.79 | 120.3 | 25.1 | 1.000 | 5.11 | 129.0 | 25.2 | 0.999 |
+| tt −40 °C 1.5 V | 5.86 | 129.9 | 22.2 | 0.962 | 6.08 | 134.8 | 22.2 | 0.951 |
+| tt −40 °C 1.8 V | 5.87 | 130.0 | 22.2 | 0.962 | 6.08 | 134.9 | 22.2 | 0.951 |
+| tt 85 °C 1.5 V | 5.15 | 128.9 | 25.0 | 1.000 | 5.48 | 138.0 | 25.2 | 0.998 |
+| tt 85 °C 1.8 V | 5.14 | 128.9 | 25.0 | 1.000 | 5.48 | 138.0 | 25.2 | 0.998 |
+| ss −40 °C 1.5 V | 5.85 | 129.7 | 22.2 | 0.963 | 6.07 | 134.6 | 22.2 | 0.952 |
+| ss −40 °C 1.8 V | 5.86 | 129.8 | 22.2 | 0.962 | 6.08 | 134.8 | 22.2 | 0.951 |
+| ss 85 °C 1.5 V | 5.13 | 128.5 | 25.1 | 1.000 | 5.47 | 137.7 | 25.2 | 0.998 |
+| ss 85 °C 1.8 V | 5.12 | 128.5 | 25.1 | 1.000 | 5.47 | 137.7 | 25.2 | 0.998 |
+| ff −40 °C 1.5 V | 5.87 | 130.1 | 22.2 | 0.962 | 6.09 | 135.0 | 22.2 | 0.951 |
+| ff −40 °C 1.8 V | 5.87 | 130.2 | 22.2 | 0.962 | 6.09 | 135.1 | 22.2 | 0.951 |
+| ff 85 °C 1.5 V | 5.17 | 129.3 | 25.0 | 1.000 | 5.50 | 138.3 | 25.1 | 0.998 |
+| ff 85 °C 1.8 V | 5.17 | 129.3 | 25.0 | 1.000 | 5.50 | 138.3 | 25.1 | 0.998 |
+
+The saturated mode's G_m(0)/G_m,max is 1.000 at every corner. Over the same runs:
+
+| Figure | V_CM 0.15 V | V_CM 0.4 V |
+|---|---|---|
+| V_L ohmic | 226.9 mV (ss −40 °C 1.5 V) to 253.8 mV (ff 85 °C 1.5 V) | 233.4 mV to 260.2 mV |
+| V_L saturated | 95.4 mV (ff −40 °C 1.5 V) to 103.3 mV (ss 85 °C 1.5 V) | 95.5 mV to 103.7 mV |
+| V_L ratio | 2.33 (tt 27 °C) to 2.46 (ff 85 °C 1.5 V) | 2.38 to 2.51 |
+| I_b,sat | 570.1 nA to 586.5 nA | 591.0 nA to 606.1 nA |
+| G_m(0) ohmic | 2307 nS to 2516 nS | 2326 nS to 2536 nS |
+| `vtop` ohmic minus saturated | at most 0.01 mV | at most 0.01 mV |
+| Replica drift | at most 0.190 % (tt −40 °C 1.5 V) | at most 0.418 % (ss 85 °C 1.5 V) |
+
+The V_L ratio is 2.3 to 2.5 rather than the 3 of the weak-inversion closed form, because the saturated mode runs the pair at about three times the ohmic mode's density, where its effective κ is lower (the plan's section on κ_eff). V_5% gains more than V_L: the ratio is 4.8 to 6.1 against 5.4 in weak inversion.
+
+At −40 °C, G_m of the ohmic mode already peaks away from zero: G_m(0)/G_m,max is 0.962 at V_CM = 0.15 V and 0.951 to 0.952 at 0.4 V, so at the top of the common-mode range the cell stands 0.1 % to 0.2 % above the line at which V_5% collapses to 0. The ratio of 6.1 there is measured on the far side of that peak. This is the flatness edge of DR18, whose mismatch row is not built yet (`signoff/pending`). V_5% at 27 °C and 85 °C has G_m(0)/G_m,max of 0.998 or more.
+
+The fault `tail_width_x4` makes MT four times as wide in the schematic and the layout and leaves MD alone, so I_b,sat/I_t is about 16. In the same run its V_5% ratio was 0 at all 13 corners: G_m(0) lies far below the peak (0.418 of it at tt 27 °C on the extracted cell, in a `signoff sim` run of the patched copy of 2026-12-24).
+
+### Checks
+
+`make test` checks the measurement on synthetic curves written from `tests/cases/linrange/curves.toml`:
+
+| Case | Expected |
+|---|---|
+| tanh(aΔV_in/2), a = 20 V⁻¹, 1 mV grid | V_5% = 2·atanh(√0.05)/a = 22.75 mV, within 0.1 % |
+| the same on a 4 mV grid | within 1 % (the grid point past the crossing alone misses by more) |
+| the ohmic closed form at β = 2 against the tanh | V_5% = 1.235·2/a and 0.2275·2/a, ratio 5.43; V_L = 6/a and 2/a, ratio 3 |
+| the tanh shifted by +5 mV and by −5 mV | the nearer crossing, 17.75 mV, in both orders |
+| a dip of G_m to 0.949 and to 0.951 of the peak at +40 mV and at −40 mV | the dip's crossing (39.1 mV) at 0.949, the tanh's 91.0 mV at 0.951 |
+| the ohmic closed form with G_m(0)/G_m,max of 0.949 and 0.951 | 0 and a positive V_5% |
+| β = 4 | V_5% = 0, ratio 0 |
+| a replica current that rises by 3 % over the sweep, in either mode | drift 2.96 % |
+| cut, garbled, non-finite, falling, short and headerless files, no point at 0 V, a sweep too narrow to cross | an error |
+
+It also runs the bench on the schematic netlist at tt 27 °C 1.8 V and compares G_m(0) from the sweep with an ac analysis at ΔV_in = 0 of the same circuit, within 0.5 %. In its run of 2026-12-24 the sweep gave 2452.3 nS (ohmic) and 5711.5 nS (saturated), and the ac analysis 2452.3 nS and 5711.2 nS. The converted deck ran first with `signoff sim signoff/ohmic_amp.toml linrange --corner tt_27_1v8 --schematic`, with a ratio of 4.787 at V_CM = 0.15 V.
+
+The prediction of these figures from the fitted devices (`probias predict`) and the V_5% yield under mismatch are not built yet (`signoff/pending`).
