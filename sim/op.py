@@ -166,6 +166,21 @@ def run_ngspice(folder, deck, log, label=""):
     return proc.stdout
 
 
+def command_main(label, required, names, run):
+    """Run a signoff bench command: check its environment, print its figures or an error."""
+    try:
+        missing = [name for name in required if not os.environ.get(name)]
+        if missing:
+            raise OpError(f"not set: {', '.join(missing)}")
+        values = run(os.environ)
+    except (OpError, OSError, ValueError) as error:
+        print(f"{label}: error: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"{name} = {values[name]:.6g}")
+    return 0
+
+
 def run_corner(corner, netlist, out_dir):
     run_dir = out_dir / corner["name"]
     run_dir.mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,6 @@
 """Linear-range bench of ohmic_pair in both tail modes."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,13 +8,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "sim"))
 sys.path.insert(0, str(ROOT / "sim" / "benches"))
-from op import OpError as BenchError, run_ngspice  # noqa: E402
-from rail import find_group, read_devices  # noqa: E402
+from op import OpError as BenchError, command_main, run_ngspice  # noqa: E402
+from rail import current_vectors, find_group, read_devices  # noqa: E402
 
 DECK = ROOT / "build" / "benches" / "linrange.spice"
 SCHEMATIC_REPLICA = "@m.xdut.xmr.msky130_fd_pr__pfet_01v8[id]"
 MODES = ("ohmic", "saturated")
 COLUMNS = ("v-sweep", "i_out", "vtop", "i_replica")
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I | re.M)
 LEVEL = 0.95
 MIN_POINTS = 21
 FIGURES = ("v5_ratio", "v5_ohmic_mv", "v5_saturated_mv", "vl_ohmic_mv", "vl_saturated_mv", "vl_ratio", "ibsat_na",
@@ -161,7 +161,7 @@ def figures(ohmic, saturated):
 # Deck
 
 def header_parameters(header_text):
-    return {match.group(1).lower() for match in re.finditer(r"^\.param\s+(\w+)\s*=", header_text, re.I | re.M)}
+    return {match.group(1).lower() for match in PARAM.finditer(header_text)}
 
 
 def replica_lines(line, tokens):
@@ -182,11 +182,11 @@ def build_deck(header, netlist, deck_text):
     if not any(line.strip().lower() == ".end" for line in lines):
         raise BenchError("the converted deck has no .end")
     devices = read_devices(Path(netlist).read_text())
-    tokens = [f"@m.xdut.{device['name']}.msky130_fd_pr__pfet_01v8[id]" for device in find_group(devices, "replica")]
+    tokens = current_vectors(find_group(devices, "replica"))
     supplied = header_parameters(Path(header).read_text())
     body, kinds = [], []
     for line in lines[1:]:
-        match = re.match(r"^\.param\s+(\w+)\s*=", line, re.I)
+        match = PARAM.match(line)
         # keep a default only where the header does not set the parameter
         if match and match.group(1).lower() in supplied:
             continue
@@ -213,17 +213,9 @@ def run(header, netlist, folder, deck_path=DECK):
 
 
 def main():
-    try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"not set: {', '.join(missing)}")
-        values = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
-    except (BenchError, OSError) as error:
-        print(f"linrange: error: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {values[name]:.6g}")
-    return 0
+    required = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    return command_main("linrange", required, FIGURES, lambda env: run(
+        env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":

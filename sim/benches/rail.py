@@ -1,14 +1,13 @@
 """Rail bench of ohmic_pair with the bias ratio."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "sim"))
-from op import OpError as BenchError, join_continuations, run_ngspice  # noqa: E402
+from op import OpError as BenchError, command_main, join_continuations, run_ngspice  # noqa: E402
 
 FRAME = ROOT / "sim" / "benches" / "rail.spice"
 FIGURES = ("mr_vsd_mv", "tail_share", "vtop", "i_replica_na", "i_bsat_na", "i_t_na", "ibsat_over_it")
@@ -67,9 +66,14 @@ def replica_ratio(devices):
     return pair / replica
 
 
-def current_sum(found):
+def current_vectors(found):
+    """Return the ngspice drain-current vectors of the devices."""
     # BSIM4 gives id in the sense of conduction, whichever end the card lists first
-    return " + ".join(f"@m.xdut.{device['name']}.msky130_fd_pr__{device['kind']}fet_01v8[id]" for device in found)
+    return [f"@m.xdut.{device['name']}.msky130_fd_pr__{device['kind']}fet_01v8[id]" for device in found]
+
+
+def current_sum(found):
+    return " + ".join(current_vectors(found))
 
 
 def control_lines(devices):
@@ -134,19 +138,9 @@ def run(header, netlist, vcm, folder):
 
 
 def main():
-    try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VCM")
-                   if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"not set: {', '.join(missing)}")
-        values = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VCM"]),
-                     os.environ["SIGNOFF_DIR"])
-    except (BenchError, OSError, ValueError) as error:
-        print(f"rail: error: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {values[name]:.6g}")
-    return 0
+    required = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VCM")
+    return command_main("rail", required, FIGURES, lambda env: run(
+        env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VCM"]), env["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":
