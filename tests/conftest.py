@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "ohmic_pair.spice"
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sim"))
 
 

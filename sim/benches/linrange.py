@@ -6,9 +6,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sim"))
 sys.path.insert(0, str(ROOT / "sim" / "benches"))
 from op import OpError as BenchError, command_main, run_ngspice  # noqa: E402
+from probias import ProbiasError  # noqa: E402
+from probias.curves import transconductance, v5, zero_index  # noqa: E402
 from rail import current_vectors, find_group, read_devices  # noqa: E402
 
 DECK = ROOT / "build" / "benches" / "linrange.spice"
@@ -16,7 +19,6 @@ SCHEMATIC_REPLICA = "@m.xdut.xmr.msky130_fd_pr__pfet_01v8[id]"
 MODES = ("ohmic", "saturated")
 COLUMNS = ("v-sweep", "i_out", "vtop", "i_replica")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I | re.M)
-LEVEL = 0.95
 MIN_POINTS = 21
 FIGURES = ("v5_ratio", "v5_ohmic_mv", "v5_saturated_mv", "vl_ohmic_mv", "vl_saturated_mv", "vl_ratio", "ibsat_na",
            "gm0_ohmic_ns", "gm0_saturated_ns", "gm0_over_max_ohmic", "gm0_over_max_saturated",
@@ -55,49 +57,6 @@ def read_sweep(path):
 
 # Measurements
 
-def transconductance(x, current):
-    """Return dI/dV at each point: central differences, one-sided at the ends."""
-    last = len(x) - 1
-    gm = []
-    for k in range(len(x)):
-        a, b = max(k - 1, 0), min(k + 1, last)
-        gm.append((current[b] - current[a]) / (x[b] - x[a]))
-    return gm
-
-
-def zero_index(x):
-    """Return the index of the sweep point at 0 V."""
-    step = min(b - a for a, b in zip(x, x[1:]))
-    index = min(range(len(x)), key=lambda k: abs(x[k]))
-    if abs(x[index]) > 1e-3 * step:
-        raise BenchError("the sweep has no point at 0 V")
-    return index
-
-
-def v5(x, gm):
-    """Return V_5%: the lesser |x| on the two sides at which G_m falls below 95 % of its largest value."""
-    top = max(gm)
-    if top <= 0:
-        raise BenchError("G_m is nowhere positive")
-    level = LEVEL * top
-    start = zero_index(x)
-    # peaks off zero by more than 5 %
-    if gm[start] < level:
-        return 0.0
-    sides = []
-    for step, side in ((1, "positive"), (-1, "negative")):
-        k = start
-        while 0 <= k + step < len(x) and gm[k + step] >= level:
-            k += step
-        if not 0 <= k + step < len(x):
-            raise BenchError(f"G_m stays within 5 % to the end of the sweep on the {side} side")
-        # interpolate the 95 % crossing between the two points around it
-        j = k + step
-        crossing = x[k] + (level - gm[k]) * (x[j] - x[k]) / (gm[j] - gm[k])
-        sides.append(abs(crossing))
-    return min(sides)
-
-
 def half_swing(current):
     """Return half the output swing between the sweep's ends."""
     return (current[-1] - current[0]) / 2
@@ -114,12 +73,16 @@ def drift(values):
 def measure(sweep):
     """Return the figures of one tail mode."""
     x, current = sweep["v-sweep"], sweep["i_out"]
-    gm = transconductance(x, current)
-    start = zero_index(x)
-    if gm[start] <= 0:
-        raise BenchError("G_m(0) is not positive")
+    try:
+        gm = transconductance(x, current)
+        start = zero_index(x)
+        if gm[start] <= 0:
+            raise BenchError("G_m(0) is not positive")
+        linear_range = v5(x, gm)
+    except ProbiasError as error:
+        raise BenchError(str(error)) from None
     return {
-        "v5": v5(x, gm),
+        "v5": linear_range,
         "half_swing": half_swing(current),
         "gm0": gm[start],
         "gm0_over_max": gm[start] / max(gm),
