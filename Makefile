@@ -4,7 +4,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/ohmic_amp.toml
 NETLIST := build/netlist/ohmic_pair.spice
 
-.PHONY: all netlist layout op probes test signoff lock clean
+.PHONY: all netlist layout op probes theory fit test signoff lock clean
 
 all: netlist layout benches
 
@@ -25,6 +25,14 @@ probes: $(PROBE_NETLIST)
 	@for corner in ff_85_1v8 tt_27_1v8; do sh sim/probes/run.sh plain_fvf $$corner $(PROBE_NETLIST) || exit 1; done
 	@for corner in $(PROBE_STEP_CORNERS); do sh sim/probes/run.sh rail_step $$corner $(PROBE_NETLIST) || exit 1; done
 	@for corner in $(PROBE_RAMP_CORNERS); do sh sim/probes/run.sh startup_ramps $$corner $(PROBE_NETLIST) || exit 1; done
+
+# closed forms and the thesis figures
+theory:
+	$(PYTHON) -m probias theory
+
+# device fits at every corner, into data/fits.csv
+fit:
+	$(PYTHON) -m probias fit
 
 test: $(NETLIST) benches
 	$(PYTHON) -m pytest -q tests

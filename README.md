@@ -2,6 +2,8 @@
 
 probias-sizer sizes subthreshold amplifiers whose input pair is linearized by an ohmic-region tail. It is proved on a rail-to-rail class-AB amplifier in SKY130 (`ohmic_amp`), built around the ohmic-biased pFET pair `ohmic_pair`. Only `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1` are used inside the block.
 
+The sizing tool, `probias`, reproduces the analysis of the pair and fits the kit's transistors. Its commands and results are in [doc/probias.md](doc/probias.md).
+
 The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl script and signed off by `signoff`. Its pins, sizes and operating points are in [doc/ohmic_pair.md](doc/ohmic_pair.md).
 
 ## Commands
@@ -11,6 +13,8 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | `make` | builds every netlist, layout and converted testbench deck from source with the default specification, into `build/` |
 | `make test` | runs the tests |
 | `make op` | runs the operating point of the schematic at all 13 corners and writes `doc/ohmic_pair_op.md` |
+| `make theory` | runs `python -m probias theory`: the closed forms of the pair, V_5% of both tail modes and the thesis figures, recomputed |
+| `make fit` | runs `python -m probias fit`: U_T, κ, I_0 and an EKV model for every device and length of the schematics at all 13 corners, into `data/fits.csv` |
 | `make probes` | runs the design probes of the rail driver (the plain follower, a load step on `vtop` at five corners, and the power-up at three supply ramp times at three corners) |
 | `make layout` | draws every layout in Magic, into `build/layout/` |
 | `make benches` | netlists each xschem testbench and converts it into a plain deck in `build/benches/` |
@@ -27,7 +31,7 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | Magic | layout, with the kit's device generators |
 | netgen, KLayout | LVS and DRC inside `signoff` |
 | ngspice | operating points and testbenches |
-| Python 3.11 with pytest | the operating-point runner and the tests |
+| Python 3.11 with numpy, scipy, sympy and pytest | the sizing tool, the operating-point runner and the tests (`requirements.txt`) |
 | SKY130A under `$PDK_ROOT` | models, symbols and technology files |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists every figure not yet met and every part of the plan not yet built. CI prints that list.
@@ -38,9 +42,11 @@ The testbenches are drawn in xschem in the form that CACE reads, with `CACE{name
 
 | Folder | Contents |
 |---|---|
+| `probias/` | the sizing tool |
+| `data/` | device fits from `make fit` (generated, committed) |
 | `xschem/` | schematics, symbols and testbenches (`tb_*.sch`) |
 | `layout/` | Magic Tcl layout generators |
-| `sim/` | the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L), the testbench converter `cace_deck.py` and the design probes in `sim/probes/` |
+| `sim/` | the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L with the tool's `probias/curves.py`), the testbench converter `cace_deck.py` and the design probes in `sim/probes/` |
 | `signoff/` | sign-off configuration, the copy of the locked specification and the pending list |
 | `doc/` | user guide and design review table |
 | `tests/` | tests; own inputs in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
