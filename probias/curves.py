@@ -1,5 +1,7 @@
 """Transconductance curves and their V_5%."""
 
+import math
+
 from probias import ProbiasError
 
 LEVEL = 0.95
@@ -32,6 +34,8 @@ def v5(x, gm):
     """Return V_5%: the lesser |x| on the two sides at which G_m falls below 95 % of its largest value."""
     if len(x) != len(gm):
         raise ProbiasError("the sweep and G_m differ in length")
+    if not all(math.isfinite(value) for value in list(x) + list(gm)):
+        raise ProbiasError("the sweep or G_m is not finite")
     top = max(gm)
     if top <= 0:
         raise ProbiasError("G_m is nowhere positive")

@@ -37,6 +37,12 @@ def load_corners(path=LIMITS):
         missing = [key for key in CORNER_KEYS if key not in corner]
         if missing:
             raise ProbiasError(f"corner {corner.get('name', '?')}: missing {', '.join(missing)}")
+        try:
+            temp, vdd = float(corner["temp"]), float(corner["vdd"])
+        except (TypeError, ValueError):
+            raise ProbiasError(f"corner {corner['name']}: temperature and supply must be numbers") from None
+        if not (-60 <= temp <= 150 and 0 < vdd <= 2.0):
+            raise ProbiasError(f"corner {corner['name']}: {temp:g} C or {vdd:g} V is outside the kit's range")
         if corner["name"] in names:
             raise ProbiasError(f"corner {corner['name']} listed twice")
         names.add(corner["name"])

@@ -179,9 +179,10 @@ def document_table():
 
     vl = linear_range_expression()
     add("Equation B.19d, V_L", "(U_T/κ)(I_b,sat/I_t + 2)", str(vl), sp.simplify(vl - ut / kappa * (ratio + 2)) == 0)
-    vl_saturated = sp.simplify(ibsat / (kappa * ibsat / (2 * ut)))
+    gm_saturated = sp.diff(saturated, x).subs(x, 0) * kappa / (2 * ut)
+    vl_saturated = sp.simplify(ibsat / gm_saturated)
     add("Equation 3.3, V_L of a saturated tail", "2·I_bias/G_m = 4U_T/κ", f"I_b/G_m = {vl_saturated}",
-        sp.simplify(2 * ibsat / (kappa * ibsat / (2 * ut)) - vl_saturated) == 0)
+        sp.simplify(2 * ibsat / gm_saturated - vl_saturated) == 0)
     add("Table 3.1, V_L with a saturated tail", "2U_T/κ", str(vl_saturated), vl_saturated == 2 * ut / kappa)
     vl_ohmic = vl.subs(ratio, 4)
     add("Table 3.1, V_L with an ohmic tail at I_b,sat = 4I_t", "6U_T/κ", str(vl_ohmic), vl_ohmic == 6 * ut / kappa)

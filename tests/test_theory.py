@@ -150,7 +150,7 @@ def test_v5_of_a_curve_that_peaks_off_zero_is_zero():
     assert curves.v5(x, list(theory.gm_shape(np.array(x), 2.7))) == 0.0
 
 
-@pytest.mark.parametrize("case", ["short", "no_zero", "falling", "flat", "negative"])
+@pytest.mark.parametrize("case", ["short", "no_zero", "falling", "flat", "negative", "nan_right", "nan_left"])
 def test_v5_of_a_bad_curve_fails(case):
     from probias import curves
     x = list(np.linspace(-0.2, 0.2, 401))
@@ -165,8 +165,12 @@ def test_v5_of_a_bad_curve_fails(case):
         gm = [1.0] * len(x)
     elif case == "negative":
         gm = [-value for value in gm]
+    elif case == "nan_right":
+        gm[201] = float("nan")
+    elif case == "nan_left":
+        gm[199] = float("nan")
     with pytest.raises(ProbiasError):
-        if case == "short":
+        curves.v5(x, gm)
+    if case == "short":
+        with pytest.raises(ProbiasError):
             curves.transconductance(x, gm)
-        else:
-            curves.v5(x, gm)

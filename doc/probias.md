@@ -69,7 +69,7 @@ From each sweep the tool takes these figures.
 | `band_low_na`, `band_high_na` | densities per square over which the model was fitted |
 | `gmid_error_pct`, `current_error_pct` | largest error of the model's g_m/I_D and current over that band |
 
-The model is EKV in saturation with two additions. With v = (V_G − V_T0)/(n·U_T) and q = ln(1 + e^(v/2)), the slope factor changes with the inversion charge as v·e^(−α·q), and θ reduces the current as 1/(1 + θ·q). I_spec is the weak-inversion current at V_G = V_T0. The model is fitted to ln I_D and to g_m/I_D from 0.001 to 30 nA per square. `probias.fit.kappa_eff` gives κ_eff = U_T·g_m/I_D at any density in that band and refuses one outside it. A plain three-parameter EKV missed κ_eff by 14 % at −40 °C (DR19), and in this kit's pFET g_m/I_D flattens between 10 and 100 nA per square, which no EKV form follows. The band therefore stops at 30 nA per square.
+The model is EKV in saturation with two additions. With v = (V_G − V_T0)/(n·U_T) and q = ln(1 + e^(v/2)), the slope factor changes with the inversion charge as v·e^(−α·q), and the charge term is divided by (1 + θ·q). I_spec is the weak-inversion current at V_G = V_T0. Every fit of the run below took θ below zero (−0.21 to −0.003), which steepens the current rather than reducing it, and puts a pole of the model above the band. The fit is refused unless the model still rises 50 mV above the band's top. With θ held at zero or above, the pFET fits missed g_m/I_D by up to 24 % at −40 °C. The model is fitted to ln I_D and to g_m/I_D from 0.001 to 30 nA per square. `probias.fit.kappa_eff` gives κ_eff = U_T·g_m/I_D at any density in that band and refuses one outside it. A plain three-parameter EKV missed κ_eff by 14 % at −40 °C (DR19), and in this kit's pFET g_m/I_D flattens between 10 and 100 nA per square, which no EKV form follows. The band therefore stops at 30 nA per square.
 
 Note that U_T from the source slope holds the body effect, so it is not kT/q. κ and U_T/κ are what the pair's equations need, and U_T/κ is exactly the inverse gate slope.
 
@@ -88,7 +88,7 @@ In the `python -m probias fit` run of 2026-12-24 (78 sweeps, 34 s on 8 cores) th
 
 ### Failures
 
-`fit` stops with an error that names the device, length and corner when ngspice fails or is missing, when the sweep file is missing, garbled or short, when the device conducts at the lowest gate voltage, when no current lies in weak inversion (below 0.01 nA per square), when κ falls outside 0 to 1, or when the model misses g_m/I_D by more than 8 % or the current by more than 10 % over the band. A kit that is not on the machine (`PDK=nokit`) and a corner without a process, temperature or supply fail before any run. The file is written only when every sweep has been fitted, through a temporary file, so a failed run leaves the previous `data/fits.csv` as it was.
+`fit` stops with an error that names the device, length and corner when ngspice fails, prints an error line or is missing, when the sweep file is missing, garbled, short or over the wrong gate range, when the device conducts at the lowest gate voltage, when no current lies in weak inversion (below 0.01 nA per square), when U_T is more than 15 % off kT/q, when κ falls outside 0 to 1, when the model misses g_m/I_D by more than 8 % or the current by more than 10 % over the band, or when it does not rise 50 mV above the band. A kit that is not on the machine (`PDK=nokit`), a corner without a numeric temperature and supply, a corner listed twice, and a FET symbol or model in the schematics other than nfet_01v8 and pfet_01v8 fail before any run. The file is written only when every sweep has been fitted, through a temporary file, so a failed run leaves the previous `data/fits.csv` as it was.
 
 ## Checks
 
@@ -103,6 +103,7 @@ In the `python -m probias fit` run of 2026-12-24 (78 sweeps, 34 s on 8 cores) th
 | DR1: fixed rail gives 0.495·2U_T/κ and a ratio of 2.0 to 2.3 | `tests/test_theory.py` | |
 | the five figures of the thesis that differ, and no others | `tests/test_theory.py` | |
 | fitted U_T against kT/q at 27 °C and −40 °C, pfet_01v8 L = 2 µm and nfet_01v8 L = 1 µm | `tests/test_fit.py` | 10 % |
+| fitted U_T against kT/q in every row of `data/fits.csv` | `tests/test_fit.py` | 12 % |
 | κ_eff of the model against U_T·g_m/I_D of ngspice's operating point at 0.003, 0.5 and 20 nA per square, at three device and corner pairs | `tests/test_fit.py` | 4 % |
 | the weak-inversion line I_0·e^(κV_G/U_T) against the current of ngspice's operating point inside the fitted decade, pfet_01v8 L = 2 µm at ss −40 °C 1.5 V and nfet_01v8 L = 1 µm at tt 27 °C | `tests/test_fit.py` | 5 % |
 | the committed sweep in `tests/cases/fit/` gives the committed row | `tests/test_fit.py` | 0.01 % |
