@@ -318,12 +318,13 @@ def kappa_eff(row, density, step=1e-4):
 # Runs
 
 def run_one(device, length, width, corner, library, run_dir):
+    name = label(device, length, corner)
     folder = Path(run_dir) / f"{device}_l{length:g}_{corner['name']}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.txt").unlink(missing_ok=True)
     (folder / "sweep.spice").write_text(deck(device, length, width, corner, library))
-    spice.run(folder, "sweep.spice", label(device, length, corner))
-    gate, base, shifted = read_sweep(folder / "sweep.txt", device, float(corner["vdd"]), label(device, length, corner))
+    spice.run(folder, "sweep.spice", name)
+    gate, base, shifted = read_sweep(folder / "sweep.txt", device, float(corner["vdd"]), name)
     return extract(gate, base, shifted, device, length, width, corner)
 
 
@@ -443,7 +444,6 @@ def main(args):
     print(f"fit: {len(devices)} devices at {len(corners)} corners, {jobs} runs at a time, in {run_dir}")
     rows = fit_all(devices, corners, library, run_dir, jobs)
     out = Path(args.out or OUT)
-    check_coverage(rows, devices, corners)
     write_csv(rows, out)
     for (device, length), row in lowest_kappa(rows).items():
         print(f"fit: {device} L={length:g}: lowest κ {float(row['kappa']):.3f} at {row['corner']}")

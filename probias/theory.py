@@ -1,5 +1,6 @@
 """Closed-form analysis of the ohmic-biased pair."""
 
+import functools
 import math
 
 import numpy as np
@@ -15,7 +16,6 @@ ratio = sp.Symbol("r", positive=True)
 SWEEP_X = 8.0
 SWEEP_POINTS = 16001
 SERIES_ORDER = 11
-EDGE_BRACKET = (4.0, 8.0)
 
 
 # Derivation
@@ -85,6 +85,7 @@ def v5_of_shape(shape):
     return v5(list(xs), list(shape(xs)))
 
 
+@functools.cache
 def v5_units(bias_ratio):
     """V_5% / (2U_T/κ) for I_b,sat/I_t; 0 selects the saturated tail."""
     if bias_ratio < 0 or not math.isfinite(bias_ratio):
@@ -248,7 +249,7 @@ def report():
     terms = " + ".join(f"({sp.factor(general.coeff(x, power))})·x^{power}" for power in (1, 3, 5))
     lines.append(f"I_out/I_b,sat, any β: {terms} + O(x^7)")
     lines.append(f"I_out/I_b,sat, β = 2: {series(output_current().subs(beta, 2))} + O(x^11)")
-    cubic = sp.factor(series(output_current(), 4).coeff(x, 3))
+    cubic = sp.factor(general.coeff(x, 3))
     lines.append(f"x³ coefficient: {cubic}, at β = 2: {cubic.subs(beta, 2)}")
     lines.append("")
     lines.append(f"V_L = I_b,sat/G_m(0) = {linear_range_expression()},  r = I_b,sat/I_t")

@@ -406,22 +406,18 @@ def test_unknown_kit_fails_without_a_file(tmp_path):
     assert out.read_text() == OLD_FITS
 
 
-def test_failed_run_names_device_and_corner_and_leaves_no_file(tmp_path):
-    print("fit: ngspice fails at one corner")
-    environ = dict(os.environ, PATH=fake_path(tmp_path, "pfet_01v8_l2_ss_m40_1v5", "exit 1"))
+@pytest.mark.parametrize("target, action, message", [
+    ("pfet_01v8_l2_ss_m40_1v5", "exit 1", "pfet_01v8 L=2 at ss_m40_1v5: ngspice failed"),
+    ("nfet_01v8_l1_tt_27_1v8", "printf 'v-sweep dc1.base shifted\\n1 2 x\\n' > sweep.txt; exit 0",
+     "nfet_01v8 L=1 at tt_27_1v8"),
+    ("pfet_01v8_l2_tt_27_1v8", "echo 'Error: no such vector'; exit 0", "pfet_01v8 L=2 at tt_27_1v8: ngspice failed"),
+], ids=["exit_1", "garbled_sweep", "error_line"])
+def test_bad_run_names_device_and_corner_and_keeps_the_file(tmp_path, target, action, message):
+    print(f"fit: bad ngspice run at {target}")
+    environ = dict(os.environ, PATH=fake_path(tmp_path, target, action))
     result, out = run_fit(tmp_path, environ, two_corners(tmp_path))
     assert result.returncode == 1
-    assert "pfet_01v8 L=2 at ss_m40_1v5: ngspice failed" in result.stderr
-    assert out.read_text() == OLD_FITS
-
-
-def test_garbled_output_names_device_and_corner(tmp_path):
-    print("fit: garbled sweep at one corner")
-    action = "printf 'v-sweep dc1.base shifted\\n1 2 x\\n' > sweep.txt; exit 0"
-    environ = dict(os.environ, PATH=fake_path(tmp_path, "nfet_01v8_l1_tt_27_1v8", action))
-    result, out = run_fit(tmp_path, environ, two_corners(tmp_path))
-    assert result.returncode == 1
-    assert "nfet_01v8 L=1 at tt_27_1v8" in result.stderr
+    assert message in result.stderr
     assert out.read_text() == OLD_FITS
 
 
@@ -485,15 +481,6 @@ def test_fit_error_just_inside_and_past_its_limit(tmp_path, monkeypatch, limit):
     monkeypatch.setattr(fit, limit, 0.99 * error)
     with pytest.raises(ProbiasError, match="misses"):
         fit.fit_ekv(gate, base / squares, ut, kappa, "case")
-
-
-def test_error_line_with_a_zero_exit_fails(tmp_path):
-    print("fit: ngspice prints an error and exits 0")
-    environ = dict(os.environ, PATH=fake_path(tmp_path, "pfet_01v8_l2_tt_27_1v8", "echo 'Error: no such vector'; exit 0"))
-    result, out = run_fit(tmp_path, environ, two_corners(tmp_path))
-    assert result.returncode == 1
-    assert "pfet_01v8 L=2 at tt_27_1v8: ngspice failed" in result.stderr
-    assert out.read_text() == OLD_FITS
 
 
 def test_stale_sweep_is_not_read(tmp_path):
