@@ -1,17 +1,9 @@
 * ohmic_pair operating point
 * corner lines (.lib, .temp, vdd) are prepended by sim/op.py
-
-.param iref_value=75n
+.param vcm=0.3
 
 xdut vdd vss inp inn vcm outp outn iref ohmic_pair
-vdd vdd 0 {vdd}
-vss vss 0 0
-iref vdd iref {iref_value}
-vcm vcm 0 0.3
-vinp inp 0 0.3
-vinn inn 0 0.3
-voutp outp 0 0
-voutn outn 0 0
+.include $ROOT/sim/pair_frame.spice
 
 .control
 option numdgt=6
@@ -22,24 +14,27 @@ foreach vcm_mv 100 150 200 250 300 350 400
   alter vinn dc = vcm_v
   op
 
-  * node voltages
+  * node voltages, vref is the reference diode's V_GS
   echo "vtop_vcm$vcm_mv = $&v(xdut.vtop)"
   echo "vs_vcm$vcm_mv = $&v(xdut.vs)"
   echo "vb_vcm$vcm_mv = $&v(xdut.vb)"
   echo "nd_vcm$vcm_mv = $&v(xdut.nd)"
   echo "ng_vcm$vcm_mv = $&v(xdut.ng)"
+  echo "vref_vcm$vcm_mv = $&v(iref)"
 
-  * branch currents
+  * branch currents, the supply's without iref
   let i_tail = i(voutp) + i(voutn)
   let i_replica = @m.xdut.xmr.msky130_fd_pr__pfet_01v8[id]
   let i_bsat = @m.xdut.xmnb.msky130_fd_pr__nfet_01v8[id]
   let i_driver = @m.xdut.xmv.msky130_fd_pr__pfet_01v8[id]
   let i_startup = @m.xdut.xms.msky130_fd_pr__nfet_01v8[id]
+  let i_supply = -i(vdd) - @iref[dc]
   echo "i_tail_vcm$vcm_mv = $&i_tail"
   echo "i_replica_vcm$vcm_mv = $&i_replica"
   echo "i_bsat_vcm$vcm_mv = $&i_bsat"
   echo "i_driver_vcm$vcm_mv = $&i_driver"
   echo "i_startup_vcm$vcm_mv = $&i_startup"
+  echo "i_supply_vcm$vcm_mv = $&i_supply"
 end
 .endc
 

@@ -1,7 +1,6 @@
 """Linear-range bench: V_5%, V_L, drift and the deck."""
 
 import math
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -314,10 +313,8 @@ def tt_runs(tmp_path_factory, simulation_netlist):
     if not linrange.DECK.is_file():
         pytest.fail(f"{linrange.DECK} is not built; run make all")
     folder = tmp_path_factory.mktemp("linrange_tt")
-    corner = {"name": "tt_27_1v8", "process": "tt", "temp": 27, "vdd": 1.8}
     header = folder / "header.spice"
-    header.write_text("\n".join(line for line in op.corner_header(corner, simulation_netlist).splitlines()
-                                if not line.startswith(".include")) + "\n")
+    header.write_text("\n".join(op.corner_lines(op.find_corner("tt_27_1v8"))) + "\n")
     print("linrange: sweep and small-signal G_m at tt")
     values = linrange.run(header, simulation_netlist, folder)
     (folder / "ac.spice").write_text(AC_DECK.format(header=header, netlist=simulation_netlist))

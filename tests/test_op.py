@@ -8,10 +8,10 @@ from pathlib import Path
 import pytest
 
 import op
+from probias import fit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "op"
-NETLIST = ROOT / "build" / "netlist" / "ohmic_pair.spice"
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
@@ -21,40 +21,91 @@ def read_case(name):
 
 # parser
 
+GRID = [300, 400]
+
+
 def test_parse_good_output():
-    points = op.parse_output(read_case("good.txt"))
-    assert sorted(points) == [300, 400]
-    assert points[300]["vtop"] == pytest.approx(1.07286)
-    assert points[300]["i_tail"] == pytest.approx(2.14745e-07)
+    points = op.parse_output(read_case("good.txt"), GRID)
+    assert sorted(points) == GRID
+    assert points[300]["vtop"] == pytest.approx(1.07343)
+    assert points[300]["i_tail"] == pytest.approx(2.18599e-07)
+    assert points[400]["vref"] == pytest.approx(0.491282)
 
 
-@pytest.mark.parametrize("case", ["missing_replica.txt", "garbled_number.txt", "cut_line.txt"])
-def test_parse_bad_output_fails(case):
-    with pytest.raises(op.OpError):
-        op.parse_output(read_case(case))
+@pytest.mark.parametrize("case, message", [
+    ("missing_replica.txt", "missing at vcm 400 mV: i_replica"),
+    ("garbled_number.txt", "not a number"),
+    ("cut_line.txt", "unparsed line"),
+    ("missing_point.txt", "no operating point at vcm 400 mV"),
+    ("unknown_figure.txt", "unknown figure 'bogus'"),
+    ("not_finite.txt", "not finite"),
+    ("off_grid.txt", "vcm 450 mV is not a grid point"),
+])
+def test_parse_bad_output_fails(case, message):
+    with pytest.raises(op.OpError, match=message):
+        op.parse_output(read_case(case), GRID)
 
 
 def test_parse_empty_output_fails():
-    with pytest.raises(op.OpError):
-        op.parse_output("Doing analysis at TEMP = 27\n")
+    with pytest.raises(op.OpError, match="no operating point in the output"):
+        op.parse_output("Doing analysis at TEMP = 27\n", GRID)
 
 
 def test_parse_duplicate_fails():
     text = read_case("good.txt") + "vtop_vcm300 = 1.1\n"
-    with pytest.raises(op.OpError):
-        op.parse_output(text)
+    with pytest.raises(op.OpError, match="printed twice"):
+        op.parse_output(text, GRID)
 
 
 def test_parse_without_startup_current_fails():
     text = "\n".join(line for line in read_case("good.txt").splitlines() if not line.startswith("i_startup"))
     with pytest.raises(op.OpError, match="i_startup"):
-        op.parse_output(text)
+        op.parse_output(text, GRID)
 
 
-def test_parse_nan_fails():
-    text = read_case("good.txt").replace("vs_vcm400 = ", "vs_vcm400 = nan #")
-    with pytest.raises(op.OpError):
-        op.parse_output(text)
+# deck conditions
+
+def test_conditions_of_the_operating_point_deck():
+    conditions = op.deck_conditions(op.deck_text())
+    assert conditions["iref"] == pytest.approx(75e-9)
+    assert conditions["design_mv"] == 300
+    assert conditions["grid"] == [100, 150, 200, 250, 300, 350, 400]
+
+
+def test_deck_includes_the_bias_frame():
+    text = op.deck_text()
+    assert "$ROOT" not in text and ".include" not in text
+    assert "iref vdd iref dc {iref_value}" in text
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param vcm=0.3 iref_value=75n\nforeach vcm_mv 100 200 400\n", "300 mV is not a grid point"),
+    (".param vcm=0.3 iref_value=75n\n", "exactly one"),
+    (".param vcm=0.3 iref_value=75n\nforeach vcm_mv 100 300\nforeach vcm_mv 300 400\n", "exactly one"),
+    (".param vcm=0.3 iref_value=75n\nforeach vcm_mv 100 0.3 400\n", "whole mV"),
+    (".param vcm=0.3 iref_value=75n\nforeach vcm_mv 400 300 100\n", "does not rise"),
+    (".param iref_value=75n\nforeach vcm_mv 100 300\n", "sets no vcm"),
+    (".param vcm=0.3 iref_value=lots\nforeach vcm_mv 100 300\n", "not a number"),
+])
+def test_bad_deck_conditions_fail(text, message):
+    with pytest.raises(op.OpError, match=message):
+        op.deck_conditions(text)
+
+
+def test_later_parameter_wins():
+    assert op.deck_parameters(".param vcm=0.3 iref_value=75n\n.param vcm=0.4\n") == {"vcm": "0.4",
+                                                                                       "iref_value": "75n"}
+
+
+@pytest.mark.parametrize("text, value", [("75n", 75e-9), ("1.5", 1.5), ("2meg", 2e6), ("-3.2e-3", -3.2e-3),
+                                         ("10uA", 10e-6)])
+def test_spice_numbers(text, value):
+    assert op.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(op.OpError, match="not a number"):
+        op.spice_number("1.2.3n")
 
 
 # replica ratio from the netlist
@@ -121,44 +172,154 @@ def test_floor_none_when_top_misses():
     assert op.lowest_common_mode({100: 4.0, 200: 4.0, 300: 4.3}) is None
 
 
-def test_derive_rejects_dead_bias():
-    point = dict.fromkeys(op.NAMES, 1.0)
-    point["i_replica"] = 0.0
-    with pytest.raises(op.OpError):
-        op.derive(point, 8)
+# derived figures
+
+def good_point():
+    return op.parse_output(read_case("good.txt"), GRID)[300]
+
+
+def test_derive_good_point():
+    point = op.derive(good_point(), 1)
+    assert point["ratio"] == pytest.approx(6.06612 / 1.48778)
+    assert point["vsd_tail"] == pytest.approx(1.07343 - 1.06221)
+
+
+@pytest.mark.parametrize("name", op.BRANCH_CURRENTS)
+@pytest.mark.parametrize("value", [0.0, -1e-9])
+def test_derive_rejects_a_dead_or_reversed_branch(name, value):
+    point = good_point()
+    point[name] = value
+    with pytest.raises(op.OpError, match=f"not positive: {name}"):
+        op.derive(point, 1)
+
+
+def test_derive_rejects_a_reversed_startup_current():
+    point = good_point()
+    point["i_startup"] = -1e-15
+    with pytest.raises(op.OpError, match="start-up current is negative"):
+        op.derive(point, 1)
+
+
+def test_derive_takes_an_idle_startup_device():
+    point = good_point()
+    point["i_startup"] = 0.0
+    assert op.derive(point, 1)["i_startup"] == 0.0
+
+
+def test_derive_rejects_a_tail_without_drop():
+    point = good_point()
+    point["vs"] = point["vtop"] + 1e-3
+    with pytest.raises(op.OpError, match="V_SD is not positive"):
+        op.derive(point, 1)
+
+
+# corner lines from the specification's table
+
+@pytest.mark.parametrize("name, passives", [("tt_27_1v8", "res_typical__cap_typical"),
+                                            ("ss_m40_1v5", "res_high__cap_high"),
+                                            ("ff_85_1v8", "res_low__cap_low")])
+def test_corner_lines_follow_the_table(name, passives):
+    corner = op.find_corner(name)
+    lines = op.corner_lines(corner)
+    assert any(line.endswith(f"parameters_fet_{corner['process']}.spice") for line in lines)
+    assert any(line.endswith(f"rescap/{passives}.spice") for line in lines)
+    assert f".temp {corner['temp']}" in lines and f".param vdd={corner['vdd']}" in lines
+
+
+def test_unknown_corner_name_fails():
+    with pytest.raises(op.OpError, match="unknown corner: tt_27"):
+        op.find_corner("tt_27")
+
+
+@pytest.mark.parametrize("res, cap, message", [("hot", "high", "must be high, low"),
+                                               ("high", None, "only together")])
+def test_bad_passive_corner_fails(res, cap, message):
+    corner = {"name": "odd", "process": "ss", "temp": 27, "vdd": 1.8, "res": res}
+    if cap:
+        corner["cap"] = cap
+    with pytest.raises(op.OpError, match=message):
+        op.corner_lines(corner)
+
+
+def test_missing_kit_lines_fail(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(op.OpError, match="model library not found"):
+        op.corner_lines(op.find_corner("tt_27_1v8"))
 
 
 # runner failures
 
-def test_unknown_corner_fails(tmp_path):
-    assert op.main(["--netlist", str(NETLIST), "--corners", "nokit_27_1v8", "--out", str(tmp_path)]) == 1
+def test_unknown_corner_fails(tmp_path, simulation_netlist, capsys):
+    args = ["--netlist", str(simulation_netlist), "--corners", "nokit_27_1v8", "--out", str(tmp_path)]
+    assert op.main(args) == 1
+    assert "unknown corner: nokit_27_1v8" in capsys.readouterr().err
 
 
-def test_missing_netlist_fails(tmp_path):
+def test_missing_netlist_fails(tmp_path, capsys):
     assert op.main(["--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path)]) == 1
+    assert "netlist not found" in capsys.readouterr().err
 
 
-def test_missing_kit_fails(tmp_path, monkeypatch):
+def test_missing_kit_fails(tmp_path, monkeypatch, simulation_netlist, capsys):
     monkeypatch.setenv("PDK", "nokit")
-    assert op.main(["--netlist", str(NETLIST), "--corners", "tt_27_1v8", "--out", str(tmp_path)]) == 1
+    assert op.main(["--netlist", str(simulation_netlist), "--corners", "tt_27_1v8", "--out", str(tmp_path)]) == 1
+    assert "model library not found" in capsys.readouterr().err
 
 
-def test_broken_netlist_fails(tmp_path):
+def test_broken_netlist_fails(tmp_path, simulation_netlist, capsys):
+    # the model name stands on the card's first line, its multiplier on the continuation
+    card = "XMNB vb iref vss vss sky130_fd_pr__nfet_01v8 "
+    text = simulation_netlist.read_text()
+    assert card in text
     broken = tmp_path / "broken.spice"
-    broken.write_text(NETLIST.read_text().replace("XMNB", "XMNB_missing_model", 1)
-                      .replace("sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 m=33", "no_such_model L=8 W=2", 1))
+    broken.write_text(text.replace(card, "XMNB vb iref vss vss no_such_model ", 1))
     assert op.main(["--netlist", str(broken), "--corners", "tt_27_1v8", "--out", str(tmp_path / "run")]) == 1
+    assert "tt_27_1v8: ngspice failed" in capsys.readouterr().err
+
+
+def stand_in(folder, script):
+    """Put a stand-in ngspice first on the path."""
+    folder.mkdir()
+    tool = folder / "ngspice"
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    return f"{folder}:{os.environ['PATH']}"
+
+
+def test_ngspice_not_found_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(op.OpError, match="ngspice not found"):
+        op.run_ngspice(tmp_path, "deck.spice", "run.log")
+
+
+def test_ngspice_timeout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", "sleep 30\n"))
+    monkeypatch.setattr(op, "TIMEOUT_S", 1)
+    with pytest.raises(op.OpError, match="timed out after 1 s"):
+        op.run_ngspice(tmp_path, "deck.spice", "run.log")
+
+
+def test_ngspice_error_with_exit_zero_fails(tmp_path, monkeypatch):
+    # ngspice exits 0 after a failed operating point, so its log is read too
+    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", "echo 'Error: no convergence in op'\nexit 0\n"))
+    with pytest.raises(op.OpError, match="ngspice failed"):
+        op.run_ngspice(tmp_path, "deck.spice", "run.log")
 
 
 # hand checks against one simulation at tt
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory, simulation_netlist):
-    corner = next(c for c in op.load_corners() if c["name"] == "tt_27_1v8")
+    corner = op.find_corner("tt_27_1v8")
     out_dir = tmp_path_factory.mktemp("op")
+    print("op: schematic at tt_27_1v8", flush=True)
     points = op.run_corner(corner, simulation_netlist, out_dir)
     text = simulation_netlist.read_text()
-    return op.derive(points[op.DESIGN_VCM_MV], op.replica_ratio(text)), op.device_widths(text), corner
+    return op.derive(points[300], op.replica_ratio(text)), op.device_widths(text), corner
+
+
+def thermal_voltage(corner):
+    return BOLTZMANN_OVER_CHARGE * (corner["temp"] + 273.15)
 
 
 def test_replica_current_is_the_folded_difference(typical):
@@ -175,42 +336,80 @@ def test_bias_sink_is_the_mirror_ratio(typical):
     assert point["i_bsat"] == pytest.approx(75e-9 / 4 * units, rel=0.05)
 
 
+def test_rail_driver_feeds_the_three_branches(typical):
+    # KCL at vtop: MV supplies the tail, the replica and the I_b,sat diode MD
+    point, _, _ = typical
+    branches = point["i_tail"] + point["i_replica"] + point["i_bsat"]
+    print(f"op: MV {point['i_driver'] * 1e9:.2f} nA, branches {branches * 1e9:.2f} nA", flush=True)
+    assert point["i_driver"] == pytest.approx(branches, rel=1e-3)
+
+
+def test_supply_carries_the_driver_and_the_pfet_mirror(typical):
+    # MV, plus MPD, MPB and MPL at one unit of iref/4 each
+    point, _, _ = typical
+    assert point["i_supply"] == pytest.approx(point["i_driver"] + 3 * 75e-9 / 4, rel=0.01)
+
+
+def test_fold_node_sits_below_the_reference_diode(typical):
+    # nd is one V_GS of MX (8/1 um at iref/4) above ground, vref that of MN0 (four 2/8 um units at iref);
+    # the weak-inversion fits at tt give V_GS = (U_T/kappa) ln(I/(W/L)/I_0) for each length
+    point, devices, _ = typical
+    rows = fit.read_csv()
+    short, long = (fit.find(rows, "nfet_01v8", length, "tt_27_1v8") for length in (1, 8))
+
+    def gate(row, density):
+        return float(row["ut_mv"]) / 1e3 / float(row["kappa"]) * math.log(density / (float(row["i0_na"]) * 1e-9))
+
+    width, length = devices["MN0"]
+    gate_x = gate(short, 75e-9 / 4 / (8 / 1))
+    gate_ref = gate(long, 75e-9 / (width / length))
+    print(f"op: vref - nd {1e3 * (point['vref'] - point['nd']):.1f} mV, "
+          f"hand {1e3 * (gate_ref - gate_x):.1f} mV", flush=True)
+    assert point["vref"] - point["nd"] == pytest.approx(gate_ref - gate_x, rel=0.3)
+    assert point["nd"] == pytest.approx(gate_x, rel=0.1)
+
+
 def test_tail_matches_the_ohmic_tail_equation(typical):
     # 2 I_t y = I_b,sat (1 - y), y = exp(-V_SD/U_T), so I_tail = I_b,sat (1 - y)
     point, _, corner = typical
-    thermal = BOLTZMANN_OVER_CHARGE * (corner["temp"] + 273.15)
     y = point["i_bsat"] / (2 * point["i_t"] + point["i_bsat"])
     assert point["i_tail"] == pytest.approx(point["i_bsat"] * (1 - y), rel=0.15)
-    assert point["vsd_tail"] == pytest.approx(-thermal * math.log(y), rel=0.25)
+    assert point["vsd_tail"] == pytest.approx(-thermal_voltage(corner) * math.log(y), rel=0.25)
 
 
 def test_rail_sits_one_source_gate_drop_above_vcm(typical):
-    point, _, _ = typical
-    assert 0.5 < point["vtop"] - 0.3 < 1.0
+    # V_SG of MR at its own density from the fitted model of pfet_01v8 at L = 2 um
+    point, devices, _ = typical
+    width, length = devices["MR"]
+    row = fit.find(fit.read_csv(), "pfet_01v8", 2, "tt_27_1v8")
+    hand = fit.gate_for(row, point["i_replica"] / (width / length))
+    print(f"op: vtop - vcm {point['vtop'] - 0.3:.4f} V, fitted V_SG {hand:.4f} V", flush=True)
+    assert point["vtop"] - 0.3 == pytest.approx(hand, rel=0.05)
     assert point["vtop"] - point["nd"] > 0.1
 
 
 def test_tail_gate_sits_below_vcm_by_the_size_ratio(typical):
-    # vb - vcm = (U_T/kappa) ln(S_D I_R / (S_R I_b,sat)), with kappa between 0.4 and 0.9
+    # vb - vcm = (U_T/kappa) ln(S_D I_R / (S_R I_b,sat)); kappa_eff of pfet_01v8 at L = 2 um is 0.59 at
+    # 0.66 nA per square and 0.54 at 1.5 (the plan), and MR and MD run at 0.93 and 1.9, so 0.56 +/- 30 %
     point, devices, corner = typical
-    thermal = BOLTZMANN_OVER_CHARGE * (corner["temp"] + 273.15)
     ratio_d = devices["MD"][0] / devices["MD"][1]
     ratio_r = devices["MR"][0] / devices["MR"][1]
-    drop = thermal * math.log(ratio_d * point["i_replica"] / (ratio_r * point["i_bsat"]))
+    drop = thermal_voltage(corner) * math.log(ratio_d * point["i_replica"] / (ratio_r * point["i_bsat"]))
     offset = point["vb"] - 0.3
-    assert drop / 0.4 <= offset <= drop / 0.9
+    print(f"op: vb - vcm {1e3 * offset:.1f} mV, kappa {drop / offset:.3f}", flush=True)
+    assert drop / (0.56 * 0.7) <= offset <= drop / (0.56 * 1.3)
 
 
 # second simulation: the start-up current from a lone device at the cell's node voltages
 
 def test_startup_current_matches_a_lone_device(simulation_netlist, tmp_path):
-    corner = next(c for c in op.load_corners() if c["name"] == "ff_85_1v8")
+    corner = op.find_corner("ff_85_1v8")
     print("op: start-up current at ff_85_1v8 from the runner", flush=True)
-    reported = op.run_corner(corner, simulation_netlist, tmp_path)[op.DESIGN_VCM_MV]["i_startup"]
+    reported = op.run_corner(corner, simulation_netlist, tmp_path)[300]["i_startup"]
 
     # read vbp and vbn of the cell at the design common mode
     header = op.corner_header(corner, simulation_netlist)
-    body = op.DECK.read_text().split("\n", 1)[1].split(".control")[0]
+    body = op.deck_text().split("\n", 1)[1].split(".control")[0]
     probe = tmp_path / "nodes"
     probe.mkdir()
     (probe / "deck.spice").write_text(header + body + ".control\noption numdgt=8\nop\n"
