@@ -22,9 +22,9 @@ PROBE_STEP_CORNERS := tt_27_1v8 ss_m40_1v5 ff_85_1v8 ff_m40_1v5 ss_85_1v5
 PROBE_RAMP_CORNERS := tt_27_1v8 ss_m40_1v5 ff_85_1v8
 PROBE_NETLIST ?= $(NETLIST)
 probes: $(PROBE_NETLIST)
-	@for corner in ff_85_1v8 tt_27_1v8; do sh sim/probes/run.sh plain_fvf $$corner $(PROBE_NETLIST) || exit 1; done
-	@for corner in $(PROBE_STEP_CORNERS); do sh sim/probes/run.sh rail_step $$corner $(PROBE_NETLIST) || exit 1; done
-	@for corner in $(PROBE_RAMP_CORNERS); do sh sim/probes/run.sh startup_ramps $$corner $(PROBE_NETLIST) || exit 1; done
+	@for corner in ff_85_1v8 tt_27_1v8; do $(PYTHON) sim/probes/run.py plain_fvf $$corner $(PROBE_NETLIST) || exit 1; done
+	@for corner in $(PROBE_STEP_CORNERS); do $(PYTHON) sim/probes/run.py rail_step $$corner $(PROBE_NETLIST) || exit 1; done
+	@for corner in $(PROBE_RAMP_CORNERS); do $(PYTHON) sim/probes/run.py startup_ramps $$corner $(PROBE_NETLIST) || exit 1; done
 
 # closed forms and the thesis figures
 theory:

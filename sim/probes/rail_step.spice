@@ -1,18 +1,13 @@
 * rail loop step response
 * A 50 nA step into vtop at 10 us; the settling shows the damping of the
-* MR, MC, MV loop with the compensation capacitor MCC in place.
+* MR, MC, MV loop with the Miller capacitor CM in place.
 
 .include corner.spice
 .include ohmic_pair.spice
+.param vcm=0.3
 
-xdut vdd 0 inp inn vcm outp outn iref ohmic_pair
-vdd vdd 0 {vdd}
-iref vdd iref 75n
-vcm vcm 0 0.3
-vinp inp 0 0.3
-vinn inn 0 0.3
-voutp outp 0 0
-voutn outn 0 0
+xdut vdd vss inp inn vcm outp outn iref ohmic_pair
+.include $ROOT/sim/pair_frame.spice
 istep 0 xdut.vtop pulse(0 50n 10u 10n 10n 20u 100u)
 
 .control

@@ -4,16 +4,11 @@
 
 .include corner.spice
 .include ohmic_pair.spice
-.param ramp=1u
+.param vcm=0.3
 
-xdut vdd 0 inp inn vcm outp outn iref ohmic_pair
-vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-iref vdd iref dc 75n pwl(0 0 {ramp} 75n)
-vcm vcm 0 0.3
-vinp inp 0 0.3
-vinn inn 0 0.3
-voutp outp 0 0
-voutn outn 0 0
+xdut vdd vss inp inn vcm outp outn iref ohmic_pair
+.include $ROOT/sim/pair_frame.spice
+.param bias_start=0 bias_ramp=1u
 
 .control
 op
@@ -23,7 +18,7 @@ set tail_ref = $&tail_op
 * time after the end of each ramp until the tail stays within 5 %
 foreach ramp_us 1 100 1000
   let ramp_s = $ramp_us * 1e-6
-  alterparam ramp = $&ramp_s
+  alterparam bias_ramp = $&ramp_s
   reset
   * reset drops the options, so gear is set again here
   option method=gear

@@ -4,15 +4,10 @@
 
 .include corner.spice
 .include ohmic_pair.spice
+.param vcm=0.3
 
-xdut vdd 0 inp inn vcm outp outn iref ohmic_pair
-vdd vdd 0 {vdd}
-iref vdd iref 75n
-vcm vcm 0 0.3
-vinp inp 0 0.3
-vinn inn 0 0.3
-voutp outp 0 0
-voutn outn 0 0
+xdut vdd vss inp inn vcm outp outn iref ohmic_pair
+.include $ROOT/sim/pair_frame.spice
 iac 0 xdut.vtop dc 0 ac 1
 
 .control
