@@ -1,6 +1,5 @@
 """Rail bench and its bias ratio."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -29,6 +28,11 @@ def test_groups_take_either_drain_order():
     assert sorted(d["name"] for d in rail.find_group(found, "replica")) == ["x2", "x3"]
     assert sorted(d["name"] for d in rail.find_group(found, "sink")) == ["x0", "x1"]
     assert len(rail.find_group(found, "pair")) == 4
+    assert [d["name"] for d in rail.find_group(found, "reference")] == ["x12"]
+
+
+def test_sink_ratio_from_unit_counts():
+    assert rail.sink_ratio(devices("flat_cell.spice")) == pytest.approx(2.0)
 
 
 def test_dummies_and_other_mirrors_are_left_out():
@@ -50,7 +54,8 @@ def test_split_nets_count_as_their_net():
     assert len(rail.find_group(devices("split_nets.spice"), "replica")) == 2
 
 
-@pytest.mark.parametrize("case, group", [("no_replica.spice", "replica"), ("no_sink.spice", "sink")])
+@pytest.mark.parametrize("case, group", [("no_replica.spice", "replica"), ("no_sink.spice", "sink"),
+                                         ("no_reference.spice", "reference")])
 def test_missing_group_fails(case, group):
     with pytest.raises(rail.BenchError, match=f"no {group} device"):
         rail.control_lines(devices(case))
@@ -71,6 +76,7 @@ def test_current_sums_name_every_unit():
     sink = next(line for line in lines if line.startswith("let i_bsat ="))
     assert sink.count("[id]") == 2 and "@m.xdut.x1.msky130_fd_pr__nfet_01v8[id]" in sink
     assert "let i_t_na = 2 * i_replica_na" in lines
+    assert "let ibsat_design = 2 * @iref[dc]" in lines
 
 
 # figures from the ngspice output
@@ -112,16 +118,18 @@ def test_command_without_signoff_environment_fails(monkeypatch):
     assert rail.main() == 1
 
 
-# hand checks on the schematic at tt 27 C 1.8 V
+# hand checks on the schematic at tt 27 C 1.8 V, V_CM 0.4 V
+
+VCM = 0.4
+
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory, simulation_netlist):
     folder = tmp_path_factory.mktemp("rail")
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     header = folder / "header.spice"
-    header.write_text(f".lib {lib / 'libs.tech' / 'combined' / 'sky130.lib.spice'} tt\n.temp 27\n.param vdd=1.8\n")
-    print("rail: schematic at tt_27_1v8, vcm 0.3 V", flush=True)
-    return rail.run(header, simulation_netlist, 0.3, folder), op.device_widths(simulation_netlist.read_text())
+    header.write_text("\n".join(op.corner_lines(op.find_corner("tt_27_1v8"))) + "\n")
+    print(f"rail: schematic at tt_27_1v8, vcm {VCM} V", flush=True)
+    return rail.run(header, simulation_netlist, VCM, folder), op.device_widths(simulation_netlist.read_text())
 
 
 def test_ratio_follows_the_unit_counts(typical):
@@ -136,11 +144,28 @@ def test_ratio_follows_the_unit_counts(typical):
     assert values["i_replica_na"] == pytest.approx(75 / 4 * fold, rel=0.04)
 
 
-def test_ratio_agrees_with_the_operating_point_runner(typical, simulation_netlist, tmp_path):
-    # second method: op.py reads the same currents by device name
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory, simulation_netlist):
+    # second method: op.py reads the currents by device name at the same grid point
+    folder = tmp_path_factory.mktemp("op")
+    print(f"rail: operating-point runner at tt_27_1v8, vcm {VCM} V", flush=True)
+    points = op.run_corner(op.find_corner("tt_27_1v8"), simulation_netlist, folder)
+    return op.derive(points[round(1000 * VCM)], op.replica_ratio(simulation_netlist.read_text()))
+
+
+def test_ratio_agrees_with_the_operating_point_runner(typical, operating_point):
     values, _ = typical
-    corner = next(c for c in op.load_corners() if c["name"] == "tt_27_1v8")
-    text = simulation_netlist.read_text()
-    point = op.derive(op.run_corner(corner, simulation_netlist, tmp_path)[300], op.replica_ratio(text))
-    assert values["ibsat_over_it"] == pytest.approx(point["ratio"], rel=1e-3)
+    assert values["ibsat_over_it"] == pytest.approx(operating_point["ratio"], rel=1e-3)
+
+
+def test_rail_figures_agree_with_the_operating_point_runner(typical, operating_point):
+    # vtop at the bench's own common mode, MR's V_SD from vtop and nd, and the tail over MNB's units of iref
+    values, width = typical
+    point = operating_point
+    design_ibsat = width["MNB"][0] / width["MN0"][0] * 75e-9
+    print(f"rail: vtop {values['vtop']:.5f} V against {point['vtop']:.5f} V, "
+          f"tail share {values['tail_share']:.4f} against {point['i_tail'] / design_ibsat:.4f}", flush=True)
     assert values["vtop"] == pytest.approx(point["vtop"], abs=1e-4)
+    assert values["vtop"] - VCM > 0.7
+    assert values["mr_vsd_mv"] == pytest.approx(1000 * (point["vtop"] - point["nd"]), abs=0.1)
+    assert values["tail_share"] == pytest.approx(point["i_tail"] / design_ibsat, rel=1e-3)

@@ -1,6 +1,5 @@
 """Power-up bench and its settling figure."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -17,18 +16,13 @@ CASES = ROOT / "tests" / "cases" / "startup"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def library():
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    return lib / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
-def run_bench(cell, folder, extra=(), process="tt", temp=27):
-    """Run the bench on one cell netlist at 1.8 V, as signoff lays out a deck."""
+def run_bench(cell, folder, extra=(), corner="tt_27_1v8"):
+    """Run the bench on one cell netlist, as signoff lays out a deck."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found")
-    lines = BENCH.read_text().splitlines()
+    lines = op.deck_text(BENCH).splitlines()
     control = lines.index(".endc")
-    deck = [lines[0], f".lib {library()} {process}", f".temp {temp}", ".param vdd=1.8", f".include {cell}",
+    deck = [lines[0], *op.corner_lines(op.find_corner(corner)), f".include {cell}",
             *lines[1:control], *extra, *lines[control:]]
     (folder / "startup.spice").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -105,7 +99,7 @@ def test_rail_slews_at_the_fold_current_over_the_miller_capacitor(tmp_path, simu
     capacitance = 2e-15 * (float(plate.group(1)) + 0.15) * (float(plate.group(2)) + 0.15)
     print("startup: schematic at ff 85 C 1.8 V with the vtop waveform", flush=True)
     result, values = run_bench(simulation_netlist, tmp_path, ["linearize v(xdut.vtop)", "wrdata vtop.txt v(xdut.vtop)"],
-                               process="ff", temp=85)
+                               corner="ff_85_1v8")
     assert result.returncode == 0 and "settle_us" in values, result.stdout[-2000:]
     data = np.loadtxt(tmp_path / "vtop.txt")
     time, vtop = data[:, 0], data[:, 1]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "sim"))
-from op import OpError as BenchError, command_main, join_continuations, run_ngspice  # noqa: E402
+from op import OpError as BenchError, command_main, deck_text, join_continuations, run_ngspice  # noqa: E402
 
 FRAME = ROOT / "sim" / "benches" / "rail.spice"
 FIGURES = ("mr_vsd_mv", "tail_share", "vtop", "i_replica_na", "i_bsat_na", "i_t_na", "ibsat_over_it")
@@ -19,6 +19,7 @@ GROUPS = {
     "replica": ("p", "vcm", "nd", "vtop"),
     "sink": ("n", "iref", "vb", "vss"),
     "pair": ("p", "inp", "outp", "vs"),
+    "reference": ("n", "iref", "iref", "vss"),
 }
 
 
@@ -76,9 +77,19 @@ def current_sum(found):
     return " + ".join(current_vectors(found))
 
 
+def sink_ratio(devices):
+    """Return the design I_b,sat over iref, the W/L of the sink over that of the reference diode."""
+    sink = sum(device["squares"] for device in find_group(devices, "sink"))
+    reference = sum(device["squares"] for device in find_group(devices, "reference"))
+    return sink / reference
+
+
 def control_lines(devices):
     k = replica_ratio(devices)
     return [
+        f"let ibsat_design = {sink_ratio(devices):.9g} * @iref[dc]",
+        "let tail_share = (i(voutp) + i(voutn)) / ibsat_design",
+        'echo "tail_share = $&tail_share"',
         f"let i_replica = {current_sum(find_group(devices, 'replica'))}",
         f"let i_bsat = {current_sum(find_group(devices, 'sink'))}",
         "let i_replica_na = 1e9 * i_replica",
@@ -133,7 +144,7 @@ def parse_figures(text):
 def run(header, netlist, vcm, folder):
     folder = Path(folder)
     deck = folder / "rail_ratio.spice"
-    deck.write_text(build_deck(header, netlist, vcm, FRAME.read_text()))
+    deck.write_text(build_deck(header, netlist, vcm, deck_text(FRAME)))
     return parse_figures(run_ngspice(folder, deck.name, "rail_ratio.log"))
 
 

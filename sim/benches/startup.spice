@@ -1,15 +1,9 @@
 * ohmic_pair power-up from a supply ramp
-.param iref_value=75n
+.param vcm=0.3
 
 xdut vdd vss inp inn vcm outp outn iref ohmic_pair
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vss vss 0 0
-iref vdd iref dc {iref_value} pwl(0 0 10u {iref_value})
-vcm vcm 0 0.3
-vinp inp 0 0.3
-vinn inn 0 0.3
-voutp outp 0 0
-voutn outn 0 0
+.include $ROOT/sim/pair_frame.spice
+.param bias_start=0 bias_ramp=10u
 
 .control
 * reference tail current from the operating point at full supply

@@ -13,5 +13,6 @@ X8 vtop vtop vtop vtop sky130_fd_pr__pfet_01v8 ad=5.8 pd=40.58 as=5.8 ps=40.58 w
 X9 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=8
 X10 nd iref vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=8
 X11 ng vtop sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+X12 vss iref iref vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=8
 Cw0 inn inp 5.38599e-15
 .ends
