@@ -1,8 +1,10 @@
 # xschem netlists
 
 PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
 XSCHEM ?= xschem
-XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_CELLS := ohmic_pair
 
 # xschem exits 1 without a netlist when it cannot create ~/.xschem, as with
@@ -12,7 +14,13 @@ XSCHEM_HOME := $(abspath build/xschem/home)
 .PHONY: netlist
 netlist: $(XSCHEM_CELLS:%=build/netlist/%.spice)
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschem.mk
+# stop on a kit that is not installed, because xschem exits 1 without a
+# message when its rc file is missing
+$(XSCHEM_RC):
+	@echo "xschem: no rc file $@ for PDK=$(PDK) under PDK_ROOT=$(PDK_ROOT)"
+	@exit 1
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschem.mk | $(XSCHEM_RC)
 	@echo "xschem: netlist $*"
 	@rm -f $@
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
@@ -33,7 +41,7 @@ XSCHEM_BENCHES := linrange
 .PHONY: benches
 benches: $(XSCHEM_BENCHES:%=build/benches/%.spice)
 
-build/benches/%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym) xschem/xschem.mk sim/cace_deck.py
+build/benches/%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym) xschem/xschem.mk sim/cace_deck.py | $(XSCHEM_RC)
 	@echo "xschem: testbench $*"
 	@rm -f $@
 	@mkdir -p $(@D)/xschem $(XSCHEM_HOME)/.xschem
