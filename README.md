@@ -20,7 +20,7 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | `make benches` | netlists each xschem testbench and converts it into a plain deck in `build/benches/` |
 | `make signoff` | builds, then runs `signoff run signoff/ohmic_amp.toml` |
 
-`.ci/run` installs what the project uses (Debian packages and a Python virtual environment in `.venv`), runs `make` and `make test`, runs the whole sign-off and prints `signoff/pending`.
+`.ci/run` installs what the project uses (Debian packages and a Python virtual environment in `.venv`), runs `make` and `make test`, runs the whole sign-off and prints `signoff/pending`. The Debian packages are installed only when it runs as root on a machine with apt-get. Otherwise it prints why the install was skipped and fails unless make, patch, rsync and `python3 -m venv` already work.
 
 ## Tools you need
 
