@@ -40,10 +40,13 @@ test: $(NETLIST) benches
 signoff: all
 	signoff run $(CONFIG)
 
-# copy the locked files; CI never calls this
+# copy the locked files, never from CI
+# The locked pending list is not copied over signoff/pending, because the
+# project drops met rows and narrows ohmic_amp:* there. Only the rows that are
+# new since signoff/pending.locked are added.
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
-	cp ../shared/lock/signoff/pending signoff/pending
+	$(PYTHON) signoff/sync_pending.py --locked ../shared/lock/signoff/pending
 	chmod u+w signoff signoff/*
 
 clean:

@@ -47,6 +47,6 @@ The testbenches are drawn in xschem in the form that CACE reads, with `CACE{name
 | `xschem/` | schematics, symbols and testbenches (`tb_*.sch`) |
 | `layout/` | Magic Tcl layout generators |
 | `sim/` | the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L with the tool's `probias/curves.py`), the testbench converter `cace_deck.py` and the design probes in `sim/probes/` |
-| `signoff/` | sign-off configuration, the copy of the locked specification and the pending list |
+| `signoff/` | sign-off configuration, the copy of the locked specification, the pending list, the snapshot of the locked pending list (`pending.locked`) and `sync_pending.py`, which adds the rows that are new on the locked list |
 | `doc/` | user guide and design review table |
 | `tests/` | tests; own inputs in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
