@@ -15,7 +15,7 @@ LAYOUT_CELLS := ohmic_pair
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # stop on a kit that is not installed, because magic carries on with its
-# minimum technology and fails much later on the first device
+# minimum technology and fails only at the first device
 $(MAGIC_RC):
 	@echo "magic: no rc file $@ for PDK=$(PDK) under PDK_ROOT=$(PDK_ROOT)"
 	@exit 1
