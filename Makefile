@@ -4,7 +4,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/ohmic_amp.toml
 NETLIST := build/netlist/ohmic_pair.spice
 
-.PHONY: all netlist layout op probes theory fit test signoff lock clean
+.PHONY: all netlist layout op probes theory fit test signoff rc lock clean
 
 all: netlist layout benches
 
@@ -39,6 +39,10 @@ test: $(NETLIST) benches
 
 signoff: all
 	signoff run $(CONFIG)
+
+# rail rows on the RC extraction, outside CI, because one run takes about 18 s
+rc: all
+	signoff sim $(CONFIG) rail -D extraction=rc --samples 0 --out build/signoff/rc | tee build/signoff/rc.out
 
 # copy the locked files, never from CI
 # The locked pending list is not copied over signoff/pending, because the

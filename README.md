@@ -15,10 +15,12 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | `make op` | runs the operating point of the schematic at all 13 corners and writes `doc/ohmic_pair_op.md` |
 | `make theory` | runs `python -m probias theory`: the closed forms of the pair, V_5% of both tail modes and the thesis figures, recomputed |
 | `make fit` | runs `python -m probias fit`: U_T, κ, I_0 and an EKV model for every device and length of the schematics at all 13 corners, into `data/fits.csv` |
-| `make probes` | runs the design probes of the rail driver (the plain follower, a load step on `vtop` at five corners, and the power-up at three supply ramp times at three corners) |
+| `make probes` | runs the design probes of the rail driver with `sim/probes/run.py` (the plain follower, a load step on `vtop` at five corners, and the power-up at three supply ramp times at three corners) |
 | `make layout` | draws every layout in Magic, into `build/layout/` |
 | `make benches` | netlists each xschem testbench and converts it into a plain deck in `build/benches/` |
 | `make signoff` | builds, then runs `signoff run signoff/ohmic_amp.toml` |
+| `make rc` | runs the rail rows on the RC extraction of the pair with `signoff sim`, which CI does not do (see the user guide of `ohmic_pair`) |
+| `make lock` | copies the locked files and adds the rows that are new on the locked pending list (`signoff/sync_pending.py`) |
 
 `.ci/run` installs what the project uses (Debian packages and a Python virtual environment in `.venv`), runs `make` and `make test`, runs the whole sign-off and prints `signoff/pending`. The Debian packages are installed only when it runs as root on a machine with apt-get. Otherwise it prints why the install was skipped and fails unless make, patch, rsync and `python3 -m venv` already work.
 
@@ -46,7 +48,7 @@ The testbenches are drawn in xschem in the form that CACE reads, with `CACE{name
 | `data/` | device fits from `make fit` (generated, committed) |
 | `xschem/` | schematics, symbols and testbenches (`tb_*.sch`) |
 | `layout/` | Magic Tcl layout generators |
-| `sim/` | the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L with the tool's `probias/curves.py`), the testbench converter `cace_deck.py` and the design probes in `sim/probes/` |
+| `sim/` | the bias frame of the pair that the plain decks include (`pair_frame.spice`), the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L with the tool's `probias/curves.py`), the testbench converter `cace_deck.py` and the design probes in `sim/probes/` with their runner `run.py` |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list, the snapshot of the locked pending list (`pending.locked`) and `sync_pending.py`, which adds the rows that are new on the locked list |
 | `doc/` | user guide and design review table |
 | `tests/` | tests; own inputs in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
