@@ -7,7 +7,7 @@ Each finding of the Design review of the plan has a row here with the test or ru
 | ID | Finding | Where it is handled | Test or run | State |
 |---|---|---|---|---|
 | DR1 | fixed current on the pair rail breaks maximal flatness | the rail is driven by the replica MR through a folded follower to MV, and the sinks are fixed mirror currents | linrange testbench prints the drift of MR's current over the ±0.4 V sweep; project row `replica_drift` (at most 2 %) on the extracted cell at all 13 corners and V_CM of 0.15 V and 0.4 V. `tests/test_theory.py` solves the closed form with a fixed rail current (I_t and 4·I_t beside the tail) and requires V_5% of 0.495·2U_T/κ and a ratio between 2.0 and 2.3 | met, at most 0.418 % in the `signoff run` of 2026-12-24; `probias theory` gives 0.4947·2U_T/κ and a ratio of 2.175 for the fixed rail, and 4.85 with the tail_width_x4 fault, so that fault would pass on such a rail |
-| DR3 | tail bias node runs out of headroom at the lowest common mode | MT and MD are twice the W/L of MR (S_D/S_R = 2 with k = 1), so `vb` sits about 27 mV under V_CM, and the pin table of `doc/ohmic_pair.md` states the 150 mV floor | `make op` reports the lowest common mode at every corner (100 mV to 150 mV in the run of 2026-12-23); the row `bias_ratio` at V_CM = 0.15 V; the linrange testbench runs at that floor at all 13 corners, ss −40 °C 1.5 V and ff 85 °C 1.5 V among them, as the specification's row `v5_ratio` | met, V_5% ratio 4.79 to 5.87 at 0.15 V (5.85 at ss −40 °C 1.5 V, 5.17 at ff 85 °C 1.5 V) in the `signoff run` of 2026-12-24 |
+| DR3 | tail bias node runs out of headroom at the lowest common mode | MT and MD are twice the W/L of MR (S_D/S_R = 2 with k = 1), so `vb` sits about 27 mV under V_CM, and the pin table of `doc/ohmic_pair.md` states the 150 mV floor | `make op` reports the lowest common mode at every corner from a grid that must be complete (100 mV to 150 mV in the run of 2026-12-24); the row `bias_ratio` at V_CM = 0.15 V; the linrange testbench runs at that floor at all 13 corners, ss −40 °C 1.5 V and ff 85 °C 1.5 V among them, as the specification's row `v5_ratio` | met, V_5% ratio 4.79 to 5.87 at 0.15 V (5.85 at ss −40 °C 1.5 V, 5.17 at ff 85 °C 1.5 V) in the `signoff run` of 2026-12-24 |
 | DR7 | CACE placeholders turned into parameters | `sim/cace_deck.py` turns only placeholders with a numeric default into parameters, drops CACE's library, include, temperature, seed and data-file lines and the cells, and fails on any other CACE text; the bench prints `name = number` | `tests/test_cace_deck.py` (each drop and each refusal on cases in `tests/cases/cace/`, and the converted linrange deck); the converted deck ran first with `signoff sim` at tt 27 °C 1.8 V on the schematic | done for the linrange testbench |
 | DR6 | gate slope stored as κ | `probias fit` takes U_T = 1/(∂ln I_D/∂V_S) from a 20 mV lift of the source against a fixed bulk and κ = U_T·∂ln I_D/∂V_G over the lowest decade of current, and fails on a κ outside 0 to 1 | `tests/test_fit.py`: κ and U_T recovered from a made-up exponential, U_T of the committed fits against kT/q at 27 °C and −40 °C (within 10 %), κ between 0.6 and 0.85 in every row, and κ_eff against U_T·g_m/I_D of ngspice's operating point | met |
 | DR9 | wildcard pending row hides regressions | `signoff/pending` holds one row for each failing item, and the locked `ohmic_amp:*` row is replaced by them | `signoff run`, which fails a missed item that has no row | in place |
@@ -28,15 +28,15 @@ The other findings of this part (DR2, DR4, DR5 and DR8) concern parts that are n
 
 | ID | Finding | Where it is handled | Test or run | State |
 |---|---|---|---|---|
-| DR15 | flipped follower loses the rail when hot and fast | MR's drain folds into the nFET common-gate stage MC, whose drain drives MV | project rows `rail_headroom` (MR's V_SD at least 100 mV) and `rail_tail_share` (at most 0.45) of the rail bench, on the extracted cell at all 13 corners and V_CM of 0.15 V and 0.4 V; probe `plain_fvf` shows the failure of the plain follower | fixed, 477.8 mV and 0.369 in the `signoff run` of 2026-12-23 |
+| DR15 | flipped follower loses the rail when hot and fast | MR's drain folds into the nFET common-gate stage MC, whose drain drives MV | project rows `rail_headroom` (MR's V_SD at least 100 mV) and `rail_tail_share` (at most 0.45) of the rail bench, on the extracted cell at all 13 corners and V_CM of 0.15 V and 0.4 V; probe `plain_fvf` shows the failure of the plain follower | fixed, 477.8 mV and 0.369 in the `signoff run` of 2026-12-24; `make rc` gave the same figures on the RC extraction |
 
-The probe `sim/probes/plain_fvf.spice` (`make probes`) runs the plain follower with the pair and mirror of `ohmic_pair`, MV 20/1 µm and V_CM 0.25 V. It leaves MR 9.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.74 of I_b,sat, against 184 mV and 0.37 at tt 27 °C, so the finding held. The operating-point study of the amplifier must also cover ff 85 °C 1.8 V, which is noted for that work.
+The probe `sim/probes/plain_fvf.spice` (`make probes`) runs the plain follower with the pair and mirror of `ohmic_pair`, MV 20/1 µm and V_CM 0.25 V. It leaves MR 9.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.74 of I_b,sat, against 184 mV and 0.37 at tt 27 °C, so the finding held. `tests/test_probes.py` holds both ff 85 °C figures and checks them by a second simulation, lone copies of MR and MT biased at the voltages that the probe prints. The operating-point study of the amplifier must also cover ff 85 °C 1.8 V, which is noted for that work.
 
 ## Review of the first landed cell
 
 | ID | Finding | Where it is handled | Test or run | State |
 |---|---|---|---|---|
-| DR16 | self-biased loop powers up dead | start-up device MS from `vdd` to `vbn`, gated by `vbp`, which conducts only while the loop is off (at most 12.6 pA once it runs, in `make op`) | `startup` testbench and project row `startup_time` (at most 200 µs after a 10 µs supply ramp) on the extracted cell at all 13 corners; fault `no_startup`, which must fail that row; probe `startup_ramps` with 1 µs, 100 µs and 1 ms ramps; `tests/test_startup.py` checks the slew of `vtop` against I_PL/C_M | fixed, 23.4 µs to 85.3 µs in the `signoff run` of 2026-12-23, and the fault caught (990 µs at tt −40 °C 1.5 V) |
-| DR17 | replica current is a difference of two small mirrors | MNF is nine 2/8 µm units and MPL subtracts one of them, so MR carries 8u with k = 1 | project rows `bias_ratio` (3.8 to 4.2 at all 13 corners) and `bias_ratio_spread` (sigma/mean at most 0.02 over 40 mismatch samples at ss −40 °C 1.5 V) of the rail bench, both at V_CM of 0.15 V and 0.4 V on the extracted cell; `tests/test_rail.py` checks the ratio against the unit counts and against `sim/op.py` | fixed, 3.924 to 4.146 and 0.0116 in the `signoff run` of 2026-12-23 |
+| DR16 | self-biased loop powers up dead | start-up device MS from `vdd` to `vbn`, gated by `vbp`, which conducts only while the loop is off (at most 12.6 pA once it runs, in `make op`) | `startup` testbench and project row `startup_time` (at most 200 µs after a 10 µs supply ramp) on the extracted cell at all 13 corners; fault `no_startup`, which must fail that row; probe `startup_ramps` with 1 µs, 100 µs and 1 ms ramps; `tests/test_startup.py` checks the slew of `vtop` against I_PL/C_M | fixed, 23.4 µs to 85.3 µs in the `signoff run` of 2026-12-24, and the fault caught (990 µs at tt −40 °C 1.5 V in the run of 2026-12-23) |
+| DR17 | replica current is a difference of two small mirrors | MNF is nine 2/8 µm units and MPL subtracts one of them, so MR carries 8u with k = 1 | project rows `bias_ratio` (3.8 to 4.2 at all 13 corners) and `bias_ratio_spread` (sigma/mean at most 0.02 over 40 mismatch samples at ss −40 °C 1.5 V) of the rail bench, both at V_CM of 0.15 V and 0.4 V on the extracted cell; `tests/test_rail.py` checks the ratio against the unit counts and against `sim/op.py` | fixed, 3.924 to 4.146 and 0.0116 in the `signoff run` of 2026-12-24 |
 | DR18 | flatness edge sits just above the design ratio at −40 °C | not handled; the ratio at −40 °C is now 3.92 to 4.09 on the extracted cell, and without mismatch the ohmic mode's G_m(0)/G_m,max at −40 °C is 0.951 to 0.952 at V_CM = 0.4 V and 0.962 at 0.15 V (`signoff run` of 2026-12-24), 0.1 % to 0.2 % above the line at which V_5% collapses | the mismatch row on the linrange testbench | not built yet |
 | DR19 | a three-parameter EKV fit is too coarse for the prediction at −40 °C | `probias fit` fits a five-parameter model (a slope factor that changes with the inversion charge, and mobility reduction) over 0.001 to 30 nA per square, which gave κ_eff of 0.445 against ngspice's 0.442 for pfet_01v8 20/2 µm at 0.5 nA per square at ss −40 °C 1.5 V; the device tables for `predict` are not built | the prediction rows and a table-model test | fit done; tables and prediction not built yet |

@@ -1,6 +1,6 @@
 # ohmic_pair
 
-`ohmic_pair` is the input cell of `ohmic_amp`. It contains a pFET differential pair (M1, M2) whose tail MT runs in the ohmic region, and the bias that holds the tail's saturation current at I_b,sat = 4·I_t, where I_t is the current of the pair's replica MR scaled up by k. At that ratio the pair's transconductance is maximally flat, and its linear range is V_L = (U_T/κ)(I_b,sat/I_t + 2) = 6·U_T/κ, three times that of a pair with a saturated tail. The cell takes a 75 nA reference at `iref` and draws about 1.03 µA from `vdd` at tt 27 °C 1.8 V, of which 0.97 µA flows through the rail driver MV.
+`ohmic_pair` is the input cell of `ohmic_amp`. It contains a pFET differential pair (M1, M2) whose tail MT runs in the ohmic region, and the bias that holds the tail's saturation current at I_b,sat = 4·I_t, where I_t is the current of the pair's replica MR scaled up by k. At that ratio the pair's transconductance is maximally flat, and its linear range is V_L = (U_T/κ)(I_b,sat/I_t + 2) = 6·U_T/κ, three times that of a pair with a saturated tail. The cell takes a 75 nA reference at `iref` and draws 1.030 µA from `vdd` at tt 27 °C 1.8 V, of which 0.974 µA flows through the rail driver MV (`make op` of 2026-12-24, `iref` not counted).
 
 MT, MD and MR share one rail, `vtop`, and one n-well, which is tied to `vtop`. MR has its gate at `vcm` and carries a fixed current, so `vtop` sits exactly one V_SG(MR) above the common mode. MD is a diode that carries the 4·I_t sink, and MT shares its gate `vb`. With the pair at balance MT runs with a V_SD of about 10 mV, and the tail carries I_b,sat/3. The rail driver MV supplies the tail's signal current, which rises to I_b,sat when the pair switches fully.
 
@@ -17,7 +17,7 @@ MT, MD and MR share one rail, `vtop`, and one n-well, which is tied to `vtop`. M
 
 ## Rail driver
 
-The plan drives MV's gate from MR's drain, as a flipped voltage follower. That follower fails at ff 85 °C 1.8 V. MV then needs so little V_SG that MR's drain, which is also MV's gate, rises to within 10 mV of `vtop`, MR leaves saturation and stops setting I_t (Design review of the plan, DR15). In this cell MR's drain `nd` folds into the nFET common-gate stage MC, whose drain `ng` drives MV. `nd` sits near the V_GS of the mirror, 0.30 V to 0.49 V over the corners, so MR keeps more than 450 mV of V_SD, while `ng` is free to sit one V_SG(MV) below `vdd`.
+The plan drives MV's gate from MR's drain, as a flipped voltage follower. That follower fails at ff 85 °C 1.8 V. MV then needs so little V_SG that MR's drain, which is also MV's gate, rises to within 10 mV of `vtop`, MR leaves saturation and stops setting I_t (Design review of the plan, DR15). In this cell MR's drain `nd` folds into the nFET common-gate stage MC, whose drain `ng` drives MV. `nd` sits one V_GS of MX above ground, 0.30 V to 0.49 V over the corners and 0.08 V to 0.12 V below the reference diode's V_GS (`make op` of 2026-12-24), so MR keeps more than 450 mV of V_SD, while `ng` is free to sit one V_SG(MV) below `vdd`.
 
 The fold works with currents in units of u = I_ref/4 = 18.75 nA. MNF sinks 9u from `nd`, and MPL sources 1u into `ng`, which MC passes down to `nd`, so MR carries exactly 8u (150 nA). MR is as large as one input device (k = 1), so I_t equals MR's current. MB and MX copy a diode voltage onto MC's gate, and MK holds MNP's drain near the reference diode's V_GS. The loop from `vtop` through MR, MC and MV is compensated by the MIM capacitor CM from `ng` to `vtop`, about 3.2 pF, which splits the poles of `ng` and `vtop`.
 
@@ -39,16 +39,16 @@ The `startup` testbench (`sim/benches/startup.spice`) ramps `vdd` and `iref` fro
 
 The fault `no_startup` removes MS from the schematic and the layout. In the same run its cell did not settle within the 1 ms transient at tt −40 °C 1.5 V, and 8 of the 13 corners were outside the row (113.8 µs to the full 990 µs).
 
-The probe `sim/probes/startup_ramps.spice` (`make probes`) repeats the power-up with ramps of 1 µs, 100 µs and 1 ms. In the runs of 2026-12-23 the settling times after the end of the ramp were as below. A time of 0 means that the tail had settled before the ramp ended.
+The probe `sim/probes/startup_ramps.spice` (`make probes`) repeats the power-up with ramps of 1 µs, 100 µs and 1 ms. In the runs of 2026-12-24, with each corner's resistor and capacitor models, the settling times after the end of the ramp were as below. A time of 0 means that the tail had settled before the ramp ended.
 
 | Corner | Netlist | 1 µs ramp (µs) | 100 µs ramp (µs) | 1 ms ramp (µs) |
 |---|---|---|---|---|
-| tt 27 °C 1.8 V | schematic | 37.5 | 48.5 | 0 |
-| ss −40 °C 1.5 V | schematic | 30.1 | 26.3 | 0 |
-| ff 85 °C 1.8 V | schematic | 89.7 | 78.5 | 0 |
+| tt 27 °C 1.8 V | schematic | 37.6 | 48.5 | 0 |
+| ss −40 °C 1.5 V | schematic | 32.1 | 28.3 | 0 |
+| ff 85 °C 1.8 V | schematic | 81.7 | 68.5 | 0 |
 | tt 27 °C 1.8 V | extracted | 41.9 | 50.5 | 0 |
-| ss −40 °C 1.5 V | extracted | 32.8 | 34.7 | 0 |
-| ff 85 °C 1.8 V | extracted | 96.3 | 83.4 | 0 |
+| ss −40 °C 1.5 V | extracted | 34.4 | 32.9 | 0 |
+| ff 85 °C 1.8 V | extracted | 88.5 | 73.4 | 0 |
 
 ## Replica matching
 
@@ -107,7 +107,7 @@ The sizes follow from these steps, at 27 °C with U_T = 25.9 mV and an effective
 | Pair density at balance | (I_t/2) / (320/2) | 0.47 nA per square |
 | I_b,sat | 32u | 600 nA |
 | MNB | 32 units, plus one for its lower V_DS | 33 units |
-| I_b,sat/I_t from the unit counts | 33 / (9 − 1) | 4.125, about 4.0 after MNB's DIBL loss |
+| I_b,sat/I_t from the unit counts | 33 / (9 − 1) | 4.125, 4.02 to 4.11 after MNB's shortfall |
 | Quiescent tail | I_b,sat/3 | 200 nA |
 | V_SD(MT) | U_T · ln(1.5) | 10.5 mV |
 | vb − vcm | (U_T/κ) · ln((I_b,sat/S_D)/(I_t/S_R)) = (U_T/κ) · ln(2) | 27 mV below V_CM |
@@ -115,13 +115,13 @@ The sizes follow from these steps, at 27 °C with U_T = 25.9 mV and an effective
 | MV current | I_R + I_b,sat + I_tail | 950 nA |
 | Slew of `vtop` at start-up | I_PL / C_M = 18.75 nA / 3.22 pF | 5.8 mV/µs |
 
-MNB's drain sits at `vb`, near 0.27 V, while the reference diode's drain sits at its V_GS, so MNB loses about 3 % of its current to drain-induced barrier lowering. The 33rd unit puts that back. `make test` checks the ratio of the rail bench at tt 27 °C 1.8 V against the unit-count figure within 4 %, and against the currents that `sim/op.py` reads by device name within 0.1 %. It also measures the slope of `vtop` during power-up at ff 85 °C 1.8 V and checks it against I_PL/C_M within 20 % (5.43 mV/µs in its run of 2026-12-23).
+MNB's drain sits at `vb`, near 0.27 V, while the reference diode's drain sits at its V_GS of 0.42 V to 0.57 V. Through drain-induced barrier lowering and channel-length modulation MNB then carries 1.2 % (ff 85 °C) to 3.2 % (ss −40 °C) less than 33/4 of `iref`, 2.0 % at tt 27 °C, as the shortfall column of the `make op` report of 2026-12-24 gives. The 33rd unit puts that back. `make test` checks the ratio of the rail bench at tt 27 °C 1.8 V against the unit-count figure within 4 %, and against the currents that `sim/op.py` reads by device name within 0.1 %. It also measures the slope of `vtop` during power-up at ff 85 °C 1.8 V and checks it against I_PL/C_M within 20 % (5.43 mV/µs in its run of 2026-12-23).
 
 MV is 200/0.25 µm. At ss −40 °C 1.5 V, `vtop` is 1.24 V with V_CM at 0.3 V, so MV has only 0.26 V of V_SD and needs 0.84 V of V_SG. That puts `ng` at 0.66 V, 0.18 V above `nd`, which is the least V_DS that MC has at any corner of the operating-point run. Its length is 0.25 µm rather than the kit's minimum of 0.15 µm to keep short-channel leakage down.
 
 ## Operating points
 
-These figures come from `make op` of 2026-12-23 on the schematic netlist, with the inputs and `vcm` at 300 mV and the drains held at 0 V. The table for all 13 corners and the generator's notes are in [ohmic_pair_op.md](ohmic_pair_op.md).
+These figures come from `make op` of 2026-12-24 on the schematic netlist, with the inputs and `vcm` at 300 mV and the drains held at 0 V. The table for all 13 corners and the generator's notes are in [ohmic_pair_op.md](ohmic_pair_op.md). Every deck of the pair under `sim/` takes its sources (supply, `iref`, the inputs and `vcm`, the drains held at ground) from one include, `sim/pair_frame.spice`, and its model and corner lines from the specification's corner table, resistor and capacitor corners included.
 
 | Figure | tt 27 °C 1.8 V | ss −40 °C 1.5 V |
 |---|---|---|
@@ -129,42 +129,64 @@ These figures come from `make op` of 2026-12-23 on the schematic netlist, with t
 | vb | 0.266 V | 0.268 V |
 | nd | 0.390 V | 0.483 V |
 | ng | 1.183 V | 0.663 V |
+| Reference diode V_GS | 0.491 V | 0.568 V |
 | Replica current (I_t) | 148.8 nA | 148.9 nA |
 | I_b,sat (MNB) | 606.6 nA | 599.1 nA |
 | I_b,sat/I_t | 4.077 | 4.023 |
 | Quiescent tail current | 218.6 nA | 227.5 nA |
 | V_SD(MT) | 11.2 mV | 10.0 mV |
 | Start-up current (MS) | 1.5·10⁻⁵ pA | 7·10⁻²¹ pA |
+| Supply current, `iref` not counted | 1029.7 nA | 1030.6 nA |
 
 At V_CM = 0.3 V, I_b,sat/I_t lies between 4.023 (ss −40 °C 1.5 V) and 4.112 (ff 85 °C) over the 13 corners. The quiescent tail is 1.43·I_t to 1.53·I_t rather than the 4/3·I_t of the weak-inversion formula, because the pair and MT run in moderate inversion. The ratio holds its ±5 % window from V_CM = 150 mV up to 400 mV at every corner, and from 100 mV at tt 27 °C and at the tt and ff −40 °C corners.
 
+`make test` compares these figures at tt 27 °C 1.8 V with hand calculations from the same run or from the committed fits (`data/fits.csv`).
+
+| Check | Runner | Hand | Allowed |
+|---|---|---|---|
+| MV's current against tail, replica and I_b,sat diode (KCL at `vtop`) | 974.00 nA | 973.99 nA | 0.1 % |
+| supply current against MV plus three mirror units of `iref`/4 | 1029.7 nA | 1030.3 nA | 1 % |
+| `vtop` − V_CM against V_SG of the fitted pfet_01v8 at MR's density | 0.7734 V | 0.7732 V | 5 % |
+| `vref` − `nd` against the weak-inversion fits of nfet_01v8 at L = 8 µm and 1 µm | 101.1 mV | 90.7 mV | 30 % |
+| κ implied by `vb` − V_CM and the size ratio of MD and MR | 0.542 | 0.56 | 30 % |
+
+The runner reads `iref`, the design common mode and the common-mode grid from its deck, and fails unless every grid point prints every figure as a finite number and every branch current is positive.
+
 ## Rail loop
 
-The rail bench also holds MR's V_SD and the tail's quiescent share on the extracted cell at all 13 corners, at V_CM of 0.15 V and 0.4 V. In the `signoff run` of 2026-12-23 the least V_SD of MR was 477.8 mV (ss 85 °C 1.8 V, V_CM 0.15 V, at least 100 mV asked), and the largest tail share was 0.369 of 33u (ff −40 °C 1.5 V, V_CM 0.4 V, at most 0.45 asked).
+The rail bench also holds MR's V_SD and the tail's quiescent share on the extracted cell at all 13 corners, at V_CM of 0.15 V and 0.4 V. The share is the tail current over the design I_b,sat, which the bench takes as `iref` times the W/L of the I_b,sat sink over that of the reference diode, both read from the netlist (33u). In the `signoff run` of 2026-12-24 the least V_SD of MR was 477.8 mV (ss 85 °C 1.8 V, V_CM 0.15 V, at least 100 mV asked), and the largest tail share was 0.369 (ff −40 °C 1.5 V, V_CM 0.4 V, at most 0.45 asked).
 
-`make probes` runs two probes of the loop. The plain follower of the plan leaves MR 9.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.74 of I_b,sat, against 184 mV and 0.37 at tt 27 °C. The step probe injects a 50 nA step into `vtop` and measures the rail's settling.
+`make probes` runs two probes of the loop with `sim/probes/run.py`, which takes the corner's lines from the specification's table and fails on a figure that is missing or not a number. The plain follower of the plan leaves MR 9.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.74 of I_b,sat, against 184 mV and 0.37 at tt 27 °C. The step probe injects a 50 nA step into `vtop` and measures the rail's settling.
 
 | Corner | Peak (mV), schematic | Undershoot, schematic | Peak (mV), extracted | Undershoot, extracted |
 |---|---|---|---|---|
 | tt 27 °C 1.8 V | 1.92 | 0.029 | 1.88 | 0.127 |
-| ss −40 °C 1.5 V | 1.86 | 0.012 | 1.83 | 0.088 |
-| ff 85 °C 1.8 V | 2.02 | 0.047 | 1.98 | 0.155 |
-| ff −40 °C 1.5 V | 1.91 | 0.008 | 1.87 | 0.084 |
-| ss 85 °C 1.5 V | 1.98 | 0.058 | 1.94 | 0.161 |
+| ss −40 °C 1.5 V | 1.87 | 0.004 | 1.83 | 0.063 |
+| ff 85 °C 1.8 V | 2.01 | 0.075 | 1.98 | 0.191 |
+| ff −40 °C 1.5 V | 1.91 | 0.022 | 1.87 | 0.114 |
+| ss 85 °C 1.5 V | 1.98 | 0.035 | 1.94 | 0.131 |
 
-The undershoot is the dip below the final value over the peak above it. On the extracted netlist it is at most 0.161 of the peak at the corners run.
+The undershoot is the dip below the final value over the peak above it. On the extracted netlist it is at most 0.191 of the peak at the corners run.
 
-These come from the `make probes` runs of 2026-12-23, on the schematic netlist and, with `PROBE_NETLIST` set to a copy of `build/signoff/ohmic_amp/netlists/ohmic_pair.spice`, on the netlist that `signoff run` extracted. `make test` recomputes the tt figures from the probe's waveform, and checks that the peak lies between half and all of 50 nA times the largest impedance of `vtop` from an ac run of the same bias (53.9 kΩ at 251 kHz, so 2.70 mV, at tt).
+These come from the `make probes` runs of 2026-12-24, with each corner's resistor and capacitor models, on the schematic netlist and, with `PROBE_NETLIST` set to a copy of `build/signoff/ohmic_amp/netlists/ohmic_pair.spice`, on the netlist that the `signoff run` of the same day extracted. The runs of 2026-12-23 had used the nominal capacitor at every corner, and gave undershoots of 0.008 to 0.058 on the schematic. `make test` recomputes the tt figures from the probe's waveform. It also compares the peak with a critically damped band-pass rail, whose step peak is 2/e of the step current times the largest impedance: the ac run of `vtop` at the same bias gives 53.9 kΩ, so 1.98 mV against the probe's 1.92 mV at tt, and the test allows 30 %.
+
+`make test` checks the plain follower's figures at ff 85 °C 1.8 V by a second simulation. Lone copies of MR and MT, biased at the `vtop`, `vb`, `vs` and V_SD that the probe prints, must carry what one mirror unit sinks from MR's drain (19.43 nA against 19.43 nA) and the printed share of 33/4 of `iref` (0.7352), each within 2 %.
 
 ## Layout
 
-`make layout` runs `layout/ohmic_pair.tcl` in Magic and writes `build/layout/ohmic_pair.gds`. The cell is 174.7 µm × 94.0 µm (16,436 µm²).
+`make layout` runs `layout/ohmic_pair.tcl` in Magic and writes `build/layout/ohmic_pair.gds`. The GDS of the `make layout` run of 2026-12-24 has a bounding box of 174.9 µm × 94.0 µm (16,436 µm², the area that `signoff run` reports).
 
 The core devices form two rows of 58 columns. Each half row spreads its units of MT, MD, M1, M2 and MR evenly along its length, each row is the mirror image of its half, and the upper row is the lower one turned by 180° with M1 and M2 swapped, so every core device, MR included, has its centroid at the array's centre. Each row ends in a dummy unit on both sides, whose terminals are tied to `vtop`. A closed n-tap ring on `vtop` encloses the core's n-well, with one more tap strip along the centre channel. MV sits in its own n-well on `vdd`, and a p-tap ring on `vss` encloses the whole cell. The pFET mirror (MPL, MPD, MPB, between two dummies) and the folded stage (MS, MC, MB, MK, MX) share one row beside MV.
 
 The nFET mirror is four rows of 2/8 µm fingers. The reference diode MN0 sits at the centre of the two middle rows, MNB fills the first three rows, and the last row holds MNF's nine units with MNP at its end. CM lies just below the core's ring on the right, over the mirror rows, with its bottom plate tied to the ring.
 
-In the `signoff run` of 2026-12-23 the layout had no DRC violation, LVS matched 19 devices and 8 ports, and the extraction found 2667 fF of wiring capacitance.
+In the `signoff run` of 2026-12-24 the layout had no DRC violation, LVS matched 19 devices and 8 ports, and the extraction found 2667 fF of wiring capacitance.
+
+### Wire resistance
+
+`signoff run` simulates the extraction with capacitance only. Its RC extraction of this cell holds 40,300 resistors, 33,835 of them on `vss` and 4,927 on `vtop`, mostly the tap rings and wells. One operating point of the rail bench then takes 18 s in place of a fraction of a second, and a linrange sweep did not finish within the bench's 300 s, so the whole run would not fit the 30-minute budget of CI. The row `plan:pex:rc` stays open for this.
+
+`make rc` runs the rail rows on the RC extraction with `signoff sim` (`-D extraction=rc`). In its run of 2026-12-24, against the capacitance-only extraction of the `signoff run` of the same day, no rail figure moved by more than its printed rounding at any of the 13 corners and both common modes. MR's V_SD moved by at most 0.005 mV, `vtop` by 0.05 mV, the tail share by 1.2·10⁻⁵ and I_b,sat/I_t by 6·10⁻⁵. The worst figures of the three rail rows were the same as with capacitance only (477.8 mV, 0.369 and 3.924 to 4.146). The currents of the cell are below 1 µA, so the wiring drops only microvolts.
 
 ## Linear range
 
