@@ -180,24 +180,24 @@ def device_widths(netlist_text):
     return devices
 
 
-def replica_ratio(netlist_text):
-    """Return k, the pair device's W/L over the replica's."""
+def size_ratio(netlist_text, numerator, denominator):
+    """Return the W/L of one device over that of another."""
     devices = device_widths(netlist_text)
     try:
-        pair, replica = devices["M1"], devices["MR"]
+        top, bottom = devices[numerator], devices[denominator]
     except KeyError as missing:
         raise OpError(f"device {missing} not in the netlist") from None
-    return (pair[0] / pair[1]) / (replica[0] / replica[1])
+    return (top[0] / top[1]) / (bottom[0] / bottom[1])
+
+
+def replica_ratio(netlist_text):
+    """Return k, the pair device's W/L over the replica's."""
+    return size_ratio(netlist_text, "M1", "MR")
 
 
 def sink_ratio(netlist_text):
     """Return the design I_b,sat over iref, the W/L of MNB over that of the reference diode MN0."""
-    devices = device_widths(netlist_text)
-    try:
-        sink, reference = devices["MNB"], devices["MN0"]
-    except KeyError as missing:
-        raise OpError(f"device {missing} not in the netlist") from None
-    return (sink[0] / sink[1]) / (reference[0] / reference[1])
+    return size_ratio(netlist_text, "MNB", "MN0")
 
 
 # Figures

@@ -105,13 +105,18 @@ def test_wrong_kit_fails(tmp_path, simulation_netlist):
 
 # rail step at tt: the waveform and a second simulation
 
+def probe_run(factory, probe, corner, netlist):
+    """Run one probe in a folder of its own; return its figures and that folder."""
+    out_dir = factory.mktemp(probe)
+    print(f"probes: {probe} at {corner}", flush=True)
+    result = run_probe(probe, corner, netlist, out_dir)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return printed(result.stdout), out_dir / probe / corner
+
+
 @pytest.fixture(scope="module")
 def step_run(tmp_path_factory, simulation_netlist):
-    out_dir = tmp_path_factory.mktemp("probe")
-    print("probes: rail step at tt_27_1v8", flush=True)
-    result = run_probe("rail_step", "tt_27_1v8", simulation_netlist, out_dir)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return printed(result.stdout), out_dir / "rail_step" / "tt_27_1v8"
+    return probe_run(tmp_path_factory, "rail_step", "tt_27_1v8", simulation_netlist)
 
 
 def test_peak_and_undershoot_match_the_waveform(step_run):
@@ -143,11 +148,7 @@ def test_peak_lies_under_the_impedance_peak(step_run):
 
 @pytest.fixture(scope="module")
 def follower_run(tmp_path_factory, simulation_netlist):
-    out_dir = tmp_path_factory.mktemp("follower")
-    print("probes: plain follower at ff_85_1v8", flush=True)
-    result = run_probe("plain_fvf", "ff_85_1v8", simulation_netlist, out_dir)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return printed(result.stdout), out_dir / "plain_fvf" / "ff_85_1v8"
+    return probe_run(tmp_path_factory, "plain_fvf", "ff_85_1v8", simulation_netlist)
 
 
 def test_follower_keeps_the_figures_in_the_guide(follower_run):

@@ -115,7 +115,7 @@ The sizes follow from these steps, at 27 °C with U_T = 25.9 mV and an effective
 | MV current | I_R + I_b,sat + I_tail | 950 nA |
 | Slew of `vtop` at start-up | I_PL / C_M = 18.75 nA / 3.22 pF | 5.8 mV/µs |
 
-MNB's drain sits at `vb`, near 0.27 V, while the reference diode's drain sits at its V_GS of 0.42 V to 0.57 V. Through drain-induced barrier lowering and channel-length modulation MNB then carries 1.2 % (ff 85 °C) to 3.2 % (ss −40 °C) less than 33/4 of `iref`, 2.0 % at tt 27 °C, as the shortfall column of the `make op` report of 2026-12-24 gives. The 33rd unit puts that back. `make test` checks the ratio of the rail bench at tt 27 °C 1.8 V against the unit-count figure within 4 %, and against the currents that `sim/op.py` reads by device name within 0.1 %. It also measures the slope of `vtop` during power-up at ff 85 °C 1.8 V and checks it against I_PL/C_M within 20 % (5.43 mV/µs in its run of 2026-12-23).
+MNB's drain sits at `vb`, near 0.27 V, while the reference diode's drain sits at its V_GS of 0.42 V to 0.57 V. Through drain-induced barrier lowering and channel-length modulation MNB then carries 1.2 % (ff 85 °C) to 3.2 % (ss −40 °C) less than 33/4 of `iref`, 2.0 % at tt 27 °C, as the shortfall column of the `make op` report of 2026-12-24 gives. The 33rd unit puts that back. `make test` checks the ratio of the rail bench at tt 27 °C 1.8 V against the unit-count figure within 4 %, and against the currents that `sim/op.py` reads by device name within 0.1 %. It also measures the slope of `vtop` during power-up at ff 85 °C 1.8 V and checks it against I_PL/C_M within 20 %. In its run of 2026-12-24 the slope was 6.15 mV/µs against 5.82 mV/µs, because the ff corner takes the low capacitor model while the hand figure uses the nominal 2 fF/µm².
 
 MV is 200/0.25 µm. At ss −40 °C 1.5 V, `vtop` is 1.24 V with V_CM at 0.3 V, so MV has only 0.26 V of V_SD and needs 0.84 V of V_SG. That puts `ng` at 0.66 V, 0.18 V above `nd`, which is the least V_DS that MC has at any corner of the operating-point run. Its length is 0.25 µm rather than the kit's minimum of 0.15 µm to keep short-channel leakage down.
 
@@ -184,7 +184,7 @@ In the `signoff run` of 2026-12-24 the layout had no DRC violation, LVS matched 
 
 ### Wire resistance
 
-`signoff run` simulates the extraction with capacitance only. Its RC extraction of this cell holds 40,300 resistors, 33,835 of them on `vss` and 4,927 on `vtop`, mostly the tap rings and wells. One operating point of the rail bench then takes 18 s in place of a fraction of a second, and a linrange sweep did not finish within the bench's 300 s, so the whole run would not fit the 30-minute budget of CI. The row `plan:pex:rc` stays open for this.
+`signoff run` simulates the extraction with capacitance only. Its RC extraction of this cell holds 40,300 resistors, 33,835 of them on `vss` and 4,927 on `vtop`. One operating point of the rail bench then takes 18 s in place of a fraction of a second, and a linrange sweep did not finish within the bench's 300 s, so the whole run would not fit the 30-minute budget of CI. The row `plan:pex:rc` stays open for this.
 
 `make rc` runs the rail rows on the RC extraction with `signoff sim` (`-D extraction=rc`). In its run of 2026-12-24, against the capacitance-only extraction of the `signoff run` of the same day, no rail figure moved by more than its printed rounding at any of the 13 corners and both common modes. MR's V_SD moved by at most 0.005 mV, `vtop` by 0.05 mV, the tail share by 1.2·10⁻⁵ and I_b,sat/I_t by 6·10⁻⁵. The worst figures of the three rail rows were the same as with capacitance only (477.8 mV, 0.369 and 3.924 to 4.146). The currents of the cell are below 1 µA, so the wiring drops only microvolts.
 
