@@ -434,3 +434,18 @@ def test_startup_current_matches_a_lone_device(simulation_netlist, tmp_path):
     print(f"op: runner {reported:.4g} A, lone device {float(found.group(1)):.4g} A", flush=True)
     assert reported > 1e-13
     assert reported == pytest.approx(float(found.group(1)), rel=0.02)
+
+
+# report
+
+def test_report_takes_conditions_from_the_deck_and_gives_the_shortfall(tmp_path):
+    # I_b,sat 1 % short of 8.25 times 75 nA must read 1.00 %
+    point = op.derive(good_point(), 1)
+    point["i_bsat"] = 0.99 * 8.25 * 75e-9
+    conditions = {"iref": 75e-9, "design_mv": 300, "grid": [300, 350, 400]}
+    report = tmp_path / "report.md"
+    op.write_report(1, {"tt_27_1v8": {300: point, 400: point}}, report, "cell.spice", conditions, 8.25)
+    text = report.read_text()
+    print("op: report row " + text.splitlines()[-1], flush=True)
+    assert "iref = 75 nA" in text and "(300 mV to 400 mV in 50 mV steps)" in text
+    assert text.splitlines()[-1].split("|")[-3].strip() == "1.00"
