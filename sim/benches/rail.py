@@ -60,11 +60,13 @@ def find_group(devices, group):
     return found
 
 
+def squares(devices, group):
+    return sum(device["squares"] for device in find_group(devices, group))
+
+
 def replica_ratio(devices):
     """Return k, the W/L of one input device over that of the replica."""
-    pair = sum(device["squares"] for device in find_group(devices, "pair"))
-    replica = sum(device["squares"] for device in find_group(devices, "replica"))
-    return pair / replica
+    return squares(devices, "pair") / squares(devices, "replica")
 
 
 def current_vectors(found):
@@ -79,9 +81,7 @@ def current_sum(found):
 
 def sink_ratio(devices):
     """Return the design I_b,sat over iref, the W/L of the sink over that of the reference diode."""
-    sink = sum(device["squares"] for device in find_group(devices, "sink"))
-    reference = sum(device["squares"] for device in find_group(devices, "reference"))
-    return sink / reference
+    return squares(devices, "sink") / squares(devices, "reference")
 
 
 def control_lines(devices):
