@@ -300,11 +300,11 @@ def command_main(label, required, names, run):
     return 0
 
 
-def run_corner(corner, netlist, out_dir, deck=DECK):
+def run_corner(corner, netlist, out_dir, text=None):
     """Return the parsed operating points of one corner, every grid point of the deck present."""
     run_dir = out_dir / corner["name"]
     run_dir.mkdir(parents=True, exist_ok=True)
-    text = deck_text(deck)
+    text = text or deck_text()
     grid = deck_conditions(text)["grid"]
     (run_dir / "deck.spice").write_text(corner_header(corner, netlist) + text.split("\n", 1)[1])
     return parse_output(run_ngspice(run_dir, "deck.spice", "run.log", f"{corner['name']}: "), grid)
@@ -312,16 +312,18 @@ def run_corner(corner, netlist, out_dir, deck=DECK):
 
 def evaluate(corners, netlist, out_dir, jobs):
     k = replica_ratio(Path(netlist).read_text())
-    design_mv = deck_conditions(deck_text())["design_mv"]
+    text = deck_text()
+    conditions = deck_conditions(text)
+    design_mv = conditions["design_mv"]
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner["name"]: pool.submit(run_corner, corner, netlist, out_dir) for corner in corners}
+        futures = {corner["name"]: pool.submit(run_corner, corner, netlist, out_dir, text) for corner in corners}
         for name, future in futures.items():
             points = future.result()
             results[name] = {vcm: derive(point, k) for vcm, point in points.items()}
             design = results[name][design_mv]
             print(f"op: {name} vtop {design['vtop']:.3f} V  ratio {design['ratio']:.2f}", flush=True)
-    return k, results
+    return k, results, conditions
 
 
 def write_csv(results, path):
@@ -388,10 +390,10 @@ def main(argv=None):
         if args.corners != "all":
             corners = [find_corner(name, corners) for name in args.corners.split(",")]
         out_dir = Path(args.out).resolve()
-        k, results = evaluate(corners, netlist, out_dir, args.jobs)
+        k, results, conditions = evaluate(corners, netlist, out_dir, args.jobs)
         write_csv(results, out_dir / "op.csv")
         if args.report:
-            floors = write_report(k, results, Path(args.report), args.netlist, deck_conditions(deck_text()),
+            floors = write_report(k, results, Path(args.report), args.netlist, conditions,
                                   sink_ratio(netlist.read_text()))
             for name, floor in floors.items():
                 print(f"op: {name} lowest common mode {floor} mV", flush=True)
