@@ -12,6 +12,8 @@ from probias.curves import LEVEL, transconductance, v5
 x, beta, kappa, ut = sp.symbols("x beta kappa U_T", positive=True)
 ibsat, it, w = sp.symbols("I_bsat I_t w", positive=True)
 ratio = sp.Symbol("r", positive=True)
+bump_width = sp.Symbol("w_bump", positive=True)
+common_mode, differential = sp.symbols("V_CM Delta_V_in", real=True)
 
 SWEEP_X = 8.0
 SWEEP_POINTS = 16001
@@ -54,15 +56,39 @@ def series(expression, order=SERIES_ORDER):
     return sp.series(expression, x, 0, order).removeO()
 
 
+def as_expression(value, what):
+    try:
+        converted = sp.sympify(value, strict=True)
+    except sp.SympifyError:
+        converted = None
+    if not isinstance(converted, sp.Expr):
+        raise ProbiasError(f"{what} is not an expression: {value!r}")
+    return converted
+
+
+def flat_root(current, symbol):
+    """Return (x² coefficient of G_m/G_m(0), the one value of symbol that zeroes it)."""
+    current = as_expression(current, "I_out")
+    gm = sp.diff(current, x)
+    gm0 = sp.simplify(gm.subs(x, 0))
+    if gm0 == 0:
+        raise ProbiasError(f"G_m of {current} is zero at x = 0")
+    relative = sp.simplify(gm / gm0)
+    coefficient = sp.factor(series(relative, 4).coeff(x, 2))
+    if symbol not in coefficient.free_symbols:
+        raise ProbiasError(f"the x² term of G_m of {current} is {coefficient}, with no {symbol} in it")
+    roots = sp.solve(sp.Eq(coefficient, 0), symbol)
+    if len(roots) != 1:
+        raise ProbiasError(f"the x² term of G_m of {current} vanishes at {symbol} = {roots}, not at one value")
+    return coefficient, roots[0]
+
+
 def flatness_condition():
     """Return (x² coefficient of G_m/G_m(0), the I_b,sat/I_t that zeroes it)."""
-    gm = transconductance_expression()
-    relative = sp.simplify(gm / gm.subs(x, 0))
-    coefficient = sp.factor(series(relative, 4).coeff(x, 2))
-    roots = sp.solve(sp.Eq(coefficient, 0), beta)
-    if roots != [2]:
-        raise ProbiasError(f"the x² term of G_m vanishes at β = {roots}, not at 2")
-    return coefficient, 2 * roots[0]
+    coefficient, root = flat_root(output_current(), beta)
+    if root != 2:
+        raise ProbiasError(f"the x² term of G_m vanishes at β = {root}, not at 2")
+    return coefficient, 2 * root
 
 
 def linear_range_expression():
@@ -140,12 +166,61 @@ def fixed_rail(bias_ratio=4.0, other_over_it=5.0):
 
 # Document figures
 
+def row(citation, document, recomputed, agree):
+    return citation, document, recomputed, "agree" if agree else "differs"
+
+
+def saturated_gm0():
+    """G_m at ΔV_in = 0 of the pair with a saturated tail, from KCL."""
+    return sp.diff(solve_pair("saturated"), x).subs(x, 0) * kappa / (2 * ut)
+
+
+def saturated_range_row(gm0):
+    """Equation 3.3 evaluated with the saturated G_m(0), against Table 3.1."""
+    gm0 = as_expression(gm0, "G_m(0)")
+    if gm0 == 0 or x in gm0.free_symbols:
+        raise ProbiasError(f"G_m(0) must be nonzero and free of x, not {gm0}")
+    vl = sp.simplify(2 * ibsat / gm0)
+    if not vl.free_symbols <= {ut, kappa}:
+        raise ProbiasError(f"V_L of a saturated tail must depend on U_T and κ only, not be {vl}")
+    return row("Equation 3.3, V_L of a saturated tail", "2U_T/κ in Table 3.1", f"2·I_b/G_m(0) = {vl}",
+               sp.simplify(vl - 2 * ut / kappa) == 0)
+
+
+def split_row(v1, v2):
+    """Equation 3.4 rebuilt by KCL from the V_1, V_2 and I_t of Section 3.3.2."""
+    # take the exponents of I_1/I_t and I_2/I_t, with I_t = I_0·e^(κV_CM/U_T)
+    voltages = (as_expression(v1, "V_1"), as_expression(v2, "V_2"))
+    exponents = [sp.expand(kappa * (voltage - common_mode) / ut) for voltage in voltages]
+    if sp.simplify(exponents[0] + exponents[1]) != 0 or exponents[0].free_symbols != {kappa, ut, differential}:
+        raise ProbiasError(f"V_1 = {v1} and V_2 = {v2} do not split ΔV_in evenly about V_CM")
+
+    # put the split into the ohmic pair's KCL
+    rebuilt = solve_pair("ohmic").subs(x, exponents[0])
+    argument = kappa * differential / (2 * ut)
+    printed = ibsat * sp.sinh(argument) / (ibsat / (2 * it) + sp.cosh(argument))
+    return row("Section 3.3.2, V_1,2 = V_CM ± ΔV_in", "κΔV_in/2U_T in Equation 3.4",
+               f"exponent of I_1/I_t = {exponents[0]}", same(rebuilt, printed))
+
+
+def bump_current():
+    """I_out of Equation 3.2, with κ(V_1 - V_2)/U_T = 2x."""
+    return sp.sinh(2 * x) / (1 + bump_width / 2 + sp.cosh(2 * x))
+
+
+def bump_width_row(current):
+    """The bump width that zeroes the x² term of G_m, against Section 3.2's w = 2."""
+    _, root = flat_root(current, bump_width)
+    return row("Section 3.2, bump width for maximal flatness", "w = 2", f"x² term of G_m zero at w = {root}",
+               root == 2)
+
+
 def document_table():
     """Return rows (citation, document value, recomputed value, verdict)."""
     rows = []
 
-    def add(citation, document, recomputed, agree):
-        rows.append((citation, document, recomputed, "agree" if agree else "differs"))
+    def add(*cells):
+        rows.append(row(*cells))
 
     saturated = solve_pair("saturated")
     add("Equation 3.1 and B.2, saturated tail", "I_b·tanh(x)",
@@ -180,10 +255,9 @@ def document_table():
 
     vl = linear_range_expression()
     add("Equation B.19d, V_L", "(U_T/κ)(I_b,sat/I_t + 2)", str(vl), sp.simplify(vl - ut / kappa * (ratio + 2)) == 0)
-    gm_saturated = sp.diff(saturated, x).subs(x, 0) * kappa / (2 * ut)
+    gm_saturated = saturated_gm0()
     vl_saturated = sp.simplify(ibsat / gm_saturated)
-    add("Equation 3.3, V_L of a saturated tail", "2·I_bias/G_m = 4U_T/κ", f"I_b/G_m = {vl_saturated}",
-        sp.simplify(2 * ibsat / gm_saturated - vl_saturated) == 0)
+    rows.append(saturated_range_row(gm_saturated))
     add("Table 3.1, V_L with a saturated tail", "2U_T/κ", str(vl_saturated), vl_saturated == 2 * ut / kappa)
     vl_ohmic = vl.subs(ratio, 4)
     add("Table 3.1, V_L with an ohmic tail at I_b,sat = 4I_t", "6U_T/κ", str(vl_ohmic), vl_ohmic == 6 * ut / kappa)
@@ -205,15 +279,8 @@ def document_table():
     add("Equation 3.15d, I_t for a G_m", "(3U_T/2κ_eff)·G_m", str(bias_ohmic / 4),
         sp.simplify(bias_ohmic / 4 - 3 * ut / (2 * keff) * gm_target) == 0)
 
-    width = sp.Symbol("w_bump", positive=True)
-    bump_beta = 1 + width / 2
-    add("Section 3.2, bump width for maximal flatness", "w = 2", f"β = 1 + w/2 = 2 at w = {sp.solve(bump_beta - 2)[0]}",
-        sp.solve(bump_beta - 2) == [2])
-
-    common, difference = sp.symbols("V_CM Delta_V_in")
-    printed_difference = sp.simplify((common + difference) - (common - difference))
-    add("Section 3.3.2, V_1,2 = V_CM ± ΔV_in", "V_1 - V_2 = ΔV_in (Equation 3.1)",
-        f"V_1 - V_2 = {printed_difference}", printed_difference == difference)
+    rows.append(bump_width_row(bump_current()))
+    rows.append(split_row(common_mode + differential, common_mode - differential))
 
     tanh_series = series(sp.tanh(x))
     for power, printed in ((3, "-1/3"), (5, "2/150"), (7, "-17/315"), (9, "62/2835")):

@@ -129,6 +129,94 @@ def test_command_prints_the_table():
     assert "5.1520" in result.stdout
 
 
+# rows that rest on a derivation
+
+def test_equation_3_3_with_the_saturated_gm_differs():
+    print("theory: Equation 3.3 with G_m(0) of the saturated tail")
+    citation, document, recomputed, verdict = theory.saturated_range_row(theory.saturated_gm0())
+    assert citation == "Equation 3.3, V_L of a saturated tail"
+    assert document.startswith("2U_T/κ")
+    assert recomputed.endswith("4*U_T/kappa")
+    assert verdict == "differs"
+
+
+def test_equation_3_3_agrees_with_a_doubled_gm():
+    assert theory.saturated_range_row(2 * theory.saturated_gm0())[3] == "agree"
+
+
+@pytest.mark.parametrize("gm0", [
+    None,
+    "garbled",
+    0,
+    theory.kappa * theory.ibsat * sp.cosh(theory.x) / (2 * theory.ut),
+    theory.kappa / theory.ut,
+])
+def test_equation_3_3_rejects_a_bad_gm(gm0):
+    with pytest.raises(ProbiasError):
+        theory.saturated_range_row(gm0)
+
+
+def test_section_3_3_2_split_differs():
+    print("theory: Section 3.3.2 inputs through KCL of the ohmic pair")
+    common, difference = theory.common_mode, theory.differential
+    citation, document, recomputed, verdict = theory.split_row(common + difference, common - difference)
+    assert citation == "Section 3.3.2, V_1,2 = V_CM ± ΔV_in"
+    assert "Delta_V_in*kappa/U_T" in recomputed
+    assert verdict == "differs"
+
+
+def test_section_3_3_2_agrees_with_a_half_split():
+    common, half = theory.common_mode, theory.differential / 2
+    assert theory.split_row(common + half, common - half)[3] == "agree"
+
+
+@pytest.mark.parametrize("case", ["one_sided", "no_difference", "no_common_mode", "missing", "garbled"])
+def test_section_3_3_2_rejects_a_bad_split(case):
+    common, difference = theory.common_mode, theory.differential
+    v1, v2 = {
+        "one_sided": (common + difference, common),
+        "no_difference": (common, common),
+        "no_common_mode": (difference, -difference),
+        "missing": (None, common - difference),
+        "garbled": ("V_CM + Delta_V_in", common - difference),
+    }[case]
+    with pytest.raises(ProbiasError):
+        theory.split_row(v1, v2)
+
+
+def test_section_3_2_bump_width_agrees():
+    print("theory: Section 3.2, flat G_m of Equation 3.2")
+    citation, document, recomputed, verdict = theory.bump_width_row(theory.bump_current())
+    assert citation == "Section 3.2, bump width for maximal flatness"
+    assert document == "w = 2"
+    assert recomputed.endswith("w = 2")
+    assert verdict == "agree"
+
+
+def test_section_3_2_differs_with_another_root():
+    x, width = theory.x, theory.bump_width
+    assert theory.bump_width_row(sp.sinh(2 * x) / (1 + width + sp.cosh(2 * x)))[3] == "differs"
+
+
+def test_section_3_2_root_does_not_depend_on_the_argument_scale():
+    x, width = theory.x, theory.bump_width
+    assert theory.bump_width_row(sp.sinh(x) / (1 + width / 2 + sp.cosh(x)))[3] == "agree"
+
+
+@pytest.mark.parametrize("case", ["no_x2_term", "no_width", "two_roots", "no_gm_at_zero", "missing"])
+def test_section_3_2_rejects_a_bad_current(case):
+    x, width = theory.x, theory.bump_width
+    current = {
+        "no_x2_term": width * x,
+        "no_width": sp.tanh(x),
+        "two_roots": sp.sinh(x) / (width ** 2 - 3 * width + 4 + sp.cosh(x)),
+        "no_gm_at_zero": width * x ** 3,
+        "missing": None,
+    }[case]
+    with pytest.raises(ProbiasError):
+        theory.bump_width_row(current)
+
+
 # the measured V_5% of a sampled curve
 
 def asymmetric_curve(narrow_side):

@@ -34,8 +34,8 @@ The last part of the output compares each figure of "Analog Signal Processing El
 
 | Where | Printed | Recomputed |
 |---|---|---|
-| Equation 3.3, V_L | 2·I_bias/G_m, which gives 4U_T/κ for a saturated tail | I_b/G_m = 2U_T/κ, as in Table 3.1 and Equation B.19 |
-| Section 3.3.2, inputs | V_1,2 = V_CM ± ΔV_in, a difference of 2ΔV_in | ΔV_in = V_1 − V_2, as Equation B.9 uses V_CM ± ΔV_in/2 |
+| Equation 3.3, V_L | 2U_T/κ for a saturated tail in Table 3.1, that is I_b/G_m(0) as in Equation B.18 | 2·I_bias/G_m(0) of Equation 3.3 with G_m(0) of the saturated pair, 4U_T/κ |
+| Section 3.3.2, inputs | κΔV_in/2U_T in Equation 3.4, as Equation B.9 splits V_CM ± ΔV_in/2 | κΔV_in/U_T for I_1/I_t from V_1,2 = V_CM ± ΔV_in and I_t = I_0·e^(κV_CM/U_T) |
 | Section 3.3.6, maximal flatness | I_t = 4·I_b,sat | I_b,sat/I_t = 4, as in Equation 3.7 |
 | Equation 3.11, x⁵ of tanh x | 2/150 | 2/15 |
 | Equation 3.12, x⁷ of sinh x/(2 + cosh x) | 1/4563 | 1/4536 |
