@@ -1,5 +1,6 @@
 """Test set-up."""
 
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -20,3 +21,16 @@ def simulation_netlist():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found")
     return NETLIST
+
+
+@pytest.fixture
+def stand_in_ngspice(tmp_path, monkeypatch):
+    """Return a function that puts a stand-in ngspice, running a shell script, first on the path."""
+    def put(script):
+        folder = tmp_path / "stand_in_bin"
+        folder.mkdir(exist_ok=True)
+        tool = folder / "ngspice"
+        tool.write_text("#!/bin/sh\n" + script)
+        tool.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return put

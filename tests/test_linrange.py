@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "linrange"
 sys.path.insert(0, str(ROOT / "sim" / "benches"))
 import linrange  # noqa: E402
+import rail  # noqa: E402
 
 CURVES = tomllib.loads((CASES / "curves.toml").read_text())
 V5_TANH = 2 * math.atanh(math.sqrt(0.05))
@@ -78,15 +79,18 @@ def curve(spec):
 def render(name, folder):
     """Write a curve of curves.toml as a wrdata file; return its path."""
     spec = CURVES[name]
-    step, span, offset = spec["step"], spec.get("span", 0.4), spec.get("offset", 0.0)
-    n = round(span / step)
+    span, offset = spec.get("span", 0.4), spec.get("offset", 0.0)
+    low, high = spec.get("low", -span) + offset, spec.get("high", span) + offset
+    points = round((high - low) / spec["step"])
     current = curve(spec)
     spread = spec.get("replica_spread", 0.0)
+    output_offset, vtop_slope = spec.get("output_offset", 0.0), spec.get("vtop_slope", 0.0)
     lines = [" ".join(linrange.COLUMNS)]
-    for k in range(-n, n + 1):
-        x = k * step + offset
-        replica = 1.5e-7 * (1 + spread * (k + n) / (2 * n))
-        lines.append(f"{x:.12e} {1e-7 * current(x):.12e} {1.0:.12e} {replica:.12e}")
+    for k in range(points + 1):
+        x = low + k * (high - low) / points
+        replica = 1.5e-7 * (1 + spread * k / points)
+        output = 1e-7 * current(x) + output_offset
+        lines.append(f"{x:.12e} {output:.12e} {1.0 + vtop_slope * x:.12e} {replica:.12e}")
     path = Path(folder) / f"{name}.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -113,7 +117,7 @@ def test_coarse_grid_is_interpolated(tmp_path):
 
 def test_design_ratio_against_the_closed_form(tmp_path):
     ohmic, saturated = measured("ohmic_design", tmp_path), measured("tanh_fine", tmp_path)
-    figures = linrange.figures(ohmic, saturated)
+    figures = linrange.figures(ohmic, saturated, 1.0)
     # beta = 2: V_5% = 1.235 * 2/a, against 0.2275 * 2/a for the saturated tail
     assert figures["v5_ohmic_mv"] == pytest.approx(1e3 * 1.235 * 2 / 20, rel=3e-3)
     assert figures["v5_saturated_mv"] == pytest.approx(1e3 * 0.2275 * 2 / 20, rel=3e-3)
@@ -138,7 +142,7 @@ def test_dip_just_past_the_line_sets_v5(tmp_path, side):
 def test_peak_off_zero_gives_zero(tmp_path):
     ohmic = measured("over_linearized", tmp_path)
     assert ohmic["v5"] == 0.0
-    assert linrange.figures(ohmic, measured("tanh_fine", tmp_path))["v5_ratio"] == 0.0
+    assert linrange.figures(ohmic, measured("tanh_fine", tmp_path), 1.0)["v5_ratio"] == 0.0
 
 
 @pytest.mark.parametrize("ratio, zero", [(0.949, True), (0.951, False)])
@@ -152,7 +156,7 @@ def test_peak_just_past_the_line_at_zero(tmp_path, ratio, zero):
 # V_L, I_b,sat and drift
 
 def test_linear_range_hand_check(tmp_path):
-    figures = linrange.figures(measured("ohmic_design", tmp_path), measured("tanh_fine", tmp_path))
+    figures = linrange.figures(measured("ohmic_design", tmp_path), measured("tanh_fine", tmp_path), 1.0)
     # I_b,sat = tanh(4) of 100 nA; V_L = 2/a saturated, 6/a ohmic at beta = 2
     assert figures["ibsat_na"] == pytest.approx(100 * math.tanh(4), rel=1e-6)
     assert figures["vl_saturated_mv"] == pytest.approx(1e3 * 2 / 20, rel=2e-3)
@@ -165,11 +169,38 @@ def test_replica_drift(tmp_path):
     assert measured("tanh_fine", tmp_path)["drift"] == 0.0
 
 
+def test_output_offset_and_moving_rail(tmp_path):
+    # half the swing between the ends cancels the offset; vtop is read at zero input
+    values = measured("offset_and_moving_rail", tmp_path)
+    assert values["half_swing"] == pytest.approx(1e-7 * math.tanh(4), rel=1e-9)
+    assert values["vtop"] == pytest.approx(1.0, abs=1e-9)
+    assert values["gm0"] == pytest.approx(measured("tanh_fine", tmp_path)["gm0"], rel=1e-9)
+
+
+def test_tail_ratio_takes_the_saturated_replica_at_zero(tmp_path):
+    print("linrange: I_b,sat/I_t from the saturated run's replica at zero input")
+    steady, drifting = measured("tanh_fine", tmp_path), measured("drifting_replica", tmp_path)
+    # the drifting replica reads 1.5 * 1.015 = 1.5225 (x 100 nA) at zero, the steady one 1.5
+    values = linrange.figures(steady, drifting, 2.0)
+    assert values["it_na"] == pytest.approx(2 * 152.25, rel=1e-9)
+    assert values["tail_ratio"] == pytest.approx(100 * math.tanh(4) / (2 * 152.25), rel=1e-9)
+    values = linrange.figures(drifting, steady, 2.0)
+    assert values["it_na"] == pytest.approx(2 * 150, rel=1e-9)
+    assert values["tail_ratio"] == pytest.approx(100 * math.tanh(4) / 300, rel=1e-9)
+
+
+@pytest.mark.parametrize("k", [0.0, -1.0, float("nan")])
+def test_bad_size_ratio_fails(tmp_path, k):
+    steady = measured("tanh_fine", tmp_path)
+    with pytest.raises(linrange.BenchError, match="size ratio"):
+        linrange.figures(steady, steady, k)
+
+
 def test_drift_takes_the_greater_mode_in_both_orders(tmp_path):
     steady, drifting = measured("tanh_fine", tmp_path), measured("drifting_replica", tmp_path)
     expected = 100 * 0.03 / 1.015
-    assert linrange.figures(steady, drifting)["replica_drift_pct"] == pytest.approx(expected)
-    assert linrange.figures(drifting, steady)["replica_drift_pct"] == pytest.approx(expected)
+    assert linrange.figures(steady, drifting, 1.0)["replica_drift_pct"] == pytest.approx(expected)
+    assert linrange.figures(drifting, steady, 1.0)["replica_drift_pct"] == pytest.approx(expected)
 
 
 # Missing or garbled input
@@ -201,6 +232,23 @@ def test_garbled_sweep_fails(tmp_path, change, message):
         linrange.measure(linrange.read_sweep(garble(tmp_path, change)))
 
 
+@pytest.mark.parametrize("name", ["top_short_inside", "bottom_short_inside"])
+def test_sweep_end_within_half_a_step(tmp_path, name):
+    print(f"linrange: span of {name}")
+    assert len(linrange.read_sweep(render(name, tmp_path))["v-sweep"]) > 700
+
+
+@pytest.mark.parametrize("name, message", [
+    ("top_short_past", r"not at \+0.4 V"),
+    ("bottom_short_past", "not at -0.4 V"),
+    ("one_sided", r"not at \+0.4 V"),
+    ("narrow_sweep", "not at -0.4 V"),
+])
+def test_sweep_short_of_the_span_fails(tmp_path, name, message):
+    with pytest.raises(linrange.BenchError, match=message):
+        linrange.read_sweep(render(name, tmp_path))
+
+
 @pytest.mark.parametrize("case, message", [
     ("absent.txt", "no sweep file"),
     ("header_only.txt", "fewer than"),
@@ -212,7 +260,7 @@ def test_bad_sweep_file_fails(case, message):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("narrow_sweep", "to the end of the sweep"),
+    ("linear_to_the_ends", "to the end of the sweep"),
     ("no_zero_point", "no point at 0 V"),
 ])
 def test_unmeasurable_curve_fails(tmp_path, name, message):
@@ -223,7 +271,7 @@ def test_unmeasurable_curve_fails(tmp_path, name, message):
 def test_saturated_mode_without_v5_fails(tmp_path):
     over = measured("over_linearized", tmp_path)
     with pytest.raises(linrange.BenchError, match="saturated mode is zero"):
-        linrange.figures(measured("tanh_fine", tmp_path), over)
+        linrange.figures(measured("tanh_fine", tmp_path), over, 1.0)
 
 
 def test_unset_environment_fails(monkeypatch, capsys):
@@ -257,7 +305,31 @@ def test_deck_sums_the_extracted_replica(tmp_path):
     assert ".param vcm=0.15" not in lines and ".param iref=75n" in lines
 
 
+@pytest.mark.parametrize("case", ["two_names_header", "continued_header"])
+def test_every_name_of_a_header_card_replaces_the_default(case):
+    print(f"linrange: deck under {case}")
+    deck = linrange.build_deck(CASES / f"{case}.spice", ROOT / "tests" / "cases" / "rail" / "flat_cell.spice",
+                               DECK_TEXT)
+    lines = deck.splitlines()
+    assert ".param vcm=0.15" not in lines and ".param iref=75n" in lines
+
+
+def test_deck_card_keeps_the_names_the_header_leaves():
+    text = DECK_TEXT.replace(".param iref=75n\n.param vcm=0.15", ".param iref=75n vcm=0.15 vdrain={vdd/2}")
+    deck = linrange.build_deck(CASES / "two_names_header.spice",
+                               ROOT / "tests" / "cases" / "rail" / "flat_cell.spice", text)
+    assert ".param iref=75n vdrain={vdd/2}" in deck.splitlines()
+
+
+def test_garbled_header_card_fails():
+    with pytest.raises(linrange.BenchError, match="unreadable .param card"):
+        linrange.build_deck(CASES / "garbled_header.spice", ROOT / "tests" / "cases" / "rail" / "flat_cell.spice",
+                            DECK_TEXT)
+
+
 @pytest.mark.parametrize("text, message", [
+    (DECK_TEXT.replace(".param vcm=0.15", ".param vcm=0.15\n+ vdrain=0"), "continues a .param card"),
+    (DECK_TEXT.replace(".param vcm=0.15", ".param"), "empty .param card"),
     (DECK_TEXT.replace(f"let i_replica = {linrange.SCHEMATIC_REPLICA}", "let i_replica = 0"), "neither saves nor sums"),
     (DECK_TEXT.replace("let i_replica", "let i_other"), "unexpected line"),
     (DECK_TEXT.replace("* linrange: test deck", "linrange"), "no title line"),
@@ -268,6 +340,31 @@ def test_bad_deck_fails(tmp_path, text, message):
     header.write_text(".param vdd=1.8\n")
     with pytest.raises(linrange.BenchError, match=message):
         linrange.build_deck(header, ROOT / "tests" / "cases" / "rail" / "flat_cell.spice", text)
+
+
+# ngspice runs that leave no new sweep
+
+def stand_in_run(tmp_path, script, stand_in_ngspice):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    header, deck = tmp_path / "header.spice", tmp_path / "linrange.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck.write_text(DECK_TEXT + "\n")
+    for mode in linrange.MODES:
+        render("tanh_fine", tmp_path).rename(folder / f"linrange_{mode}.txt")
+    stand_in_ngspice(script)
+    return linrange.run(header, ROOT / "tests" / "cases" / "rail" / "flat_cell.spice", folder, deck)
+
+
+def test_old_sweep_files_are_not_read(tmp_path, stand_in_ngspice):
+    print("linrange: stand-in ngspice that writes no sweep, beside the last run's files")
+    with pytest.raises(linrange.BenchError, match="no sweep file linrange_ohmic.txt"):
+        stand_in_run(tmp_path, "exit 0\n", stand_in_ngspice)
+
+
+def test_ngspice_error_with_exit_zero_fails(tmp_path, stand_in_ngspice):
+    with pytest.raises(linrange.BenchError, match="ngspice failed"):
+        stand_in_run(tmp_path, "echo 'Error: no such vector i_out'\nexit 0\n", stand_in_ngspice)
 
 
 def test_cell_without_replica_fails(tmp_path):
@@ -322,6 +419,16 @@ def tt_runs(tmp_path_factory, simulation_netlist):
     return values, output
 
 
+@pytest.fixture(scope="module")
+def rail_run(tmp_path_factory, simulation_netlist):
+    """The rail bench at tt and the linrange bench's own common mode, 0.15 V."""
+    folder = tmp_path_factory.mktemp("rail_tt")
+    header = folder / "header.spice"
+    header.write_text("\n".join(op.corner_lines(op.find_corner("tt_27_1v8"))) + "\n")
+    print("linrange: rail bench at tt, V_CM 0.15 V")
+    return rail.run(header, simulation_netlist, 0.15, folder)
+
+
 @pytest.mark.parametrize("mode", ["ohmic", "saturated"])
 def test_gm0_against_small_signal(tt_runs, mode):
     values, output = tt_runs
@@ -333,3 +440,59 @@ def test_both_modes_share_the_rail(tt_runs):
     # the saturated mode lowers the inputs, not vcm, so vtop stays (DR11)
     values, _ = tt_runs
     assert values["vtop_saturated"] == pytest.approx(values["vtop_ohmic"], abs=2e-3)
+
+
+# Second simulation: I_t and I_b,sat against the rail bench's device currents
+
+def test_tail_current_agrees_with_the_rail_bench(tt_runs, rail_run):
+    values, _ = tt_runs
+    assert values["it_na"] == pytest.approx(rail_run["i_t_na"], rel=2e-3)
+
+
+def test_tail_ratio_against_the_sink_ratio(tt_runs, rail_run):
+    values, _ = tt_runs
+    print(f"linrange: tail ratio {values['tail_ratio']:.4f}, sink ratio {rail_run['ibsat_over_it']:.4f}")
+    assert values["ibsat_na"] == pytest.approx(rail_run["i_bsat_na"], rel=0.05)
+    assert values["tail_ratio"] == pytest.approx(rail_run["ibsat_over_it"], rel=0.05)
+    assert values["tail_ratio"] < rail_run["ibsat_over_it"]
+
+
+SWITCHED_DECK = """* ohmic_pair switched fully to inn at the saturated sweep's +0.4 V end
+.include {header}
+.include {netlist}
+xdut vdd vss inp inn vcm outp outn iref ohmic_pair
+vvdd vdd 0 {{vdd}}
+vvss vss 0 0
+iref vdd iref 75n
+vcm vcm 0 0.15
+vinp inp 0 0.2
+vinn inn 0 -0.2
+voutp outp 0 0
+voutn outn 0 0
+.control
+op
+let mt_vsd = v(xdut.vtop) - v(xdut.vs)
+let md_vsd = v(xdut.vtop) - v(xdut.vb)
+let mt_over_md = @m.xdut.xmt.msky130_fd_pr__pfet_01v8[id] / @m.xdut.xmd.msky130_fd_pr__pfet_01v8[id]
+echo "mt_vsd = $&mt_vsd"
+echo "md_vsd = $&md_vsd"
+echo "mt_over_md = $&mt_over_md"
+.endc
+.end
+"""
+
+
+def test_tail_ratio_falls_short_by_mt_against_md(tmp_path, tt_runs, rail_run, simulation_netlist):
+    # with the pair switched, MT keeps a few hundred mV of V_SD and MD a whole V_SG, and the two
+    # ratios differ by MT's current over MD's
+    values, _ = tt_runs
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(op.corner_lines(op.find_corner("tt_27_1v8"))) + "\n")
+    (tmp_path / "switched.spice").write_text(SWITCHED_DECK.format(header=header, netlist=simulation_netlist))
+    print("linrange: MT and MD with the pair switched at tt")
+    output = op.run_ngspice(tmp_path, "switched.spice", "switched.log")
+    figure = {name: float(output.split(f"{name} = ")[1].split()[0]) for name in ("mt_vsd", "md_vsd", "mt_over_md")}
+    print(f"linrange: V_SD of MT {figure['mt_vsd']:.3f} V, of MD {figure['md_vsd']:.3f} V, "
+          f"I(MT)/I(MD) {figure['mt_over_md']:.4f}")
+    assert figure["mt_vsd"] < figure["md_vsd"] - 0.3
+    assert values["tail_ratio"] / rail_run["ibsat_over_it"] == pytest.approx(figure["mt_over_md"], abs=0.003)

@@ -1,7 +1,6 @@
 """Operating-point runner and its figures."""
 
 import math
-import os
 import re
 from pathlib import Path
 
@@ -277,31 +276,22 @@ def test_broken_netlist_fails(tmp_path, simulation_netlist, capsys):
     assert "tt_27_1v8: ngspice failed" in capsys.readouterr().err
 
 
-def stand_in(folder, script):
-    """Put a stand-in ngspice first on the path."""
-    folder.mkdir()
-    tool = folder / "ngspice"
-    tool.write_text("#!/bin/sh\n" + script)
-    tool.chmod(0o755)
-    return f"{folder}:{os.environ['PATH']}"
-
-
 def test_ngspice_not_found_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(op.OpError, match="ngspice not found"):
         op.run_ngspice(tmp_path, "deck.spice", "run.log")
 
 
-def test_ngspice_timeout_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", "sleep 30\n"))
+def test_ngspice_timeout_fails(tmp_path, monkeypatch, stand_in_ngspice):
+    stand_in_ngspice("sleep 30\n")
     monkeypatch.setattr(op, "TIMEOUT_S", 1)
     with pytest.raises(op.OpError, match="timed out after 1 s"):
         op.run_ngspice(tmp_path, "deck.spice", "run.log")
 
 
-def test_ngspice_error_with_exit_zero_fails(tmp_path, monkeypatch):
+def test_ngspice_error_with_exit_zero_fails(tmp_path, stand_in_ngspice):
     # ngspice exits 0 after a failed operating point, so its log is read too
-    monkeypatch.setenv("PATH", stand_in(tmp_path / "bin", "echo 'Error: no convergence in op'\nexit 0\n"))
+    stand_in_ngspice("echo 'Error: no convergence in op'\nexit 0\n")
     with pytest.raises(op.OpError, match="ngspice failed"):
         op.run_ngspice(tmp_path, "deck.spice", "run.log")
 

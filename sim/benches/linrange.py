@@ -9,20 +9,22 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sim"))
 sys.path.insert(0, str(ROOT / "sim" / "benches"))
-from op import OpError as BenchError, command_main, run_ngspice  # noqa: E402
+from op import OpError as BenchError, command_main, join_continuations, run_ngspice  # noqa: E402
 from probias import ProbiasError  # noqa: E402
 from probias.curves import transconductance, v5, zero_index  # noqa: E402
-from rail import current_vectors, find_group, read_devices  # noqa: E402
+from rail import current_vectors, find_group, read_devices, replica_ratio  # noqa: E402
 
 DECK = ROOT / "build" / "benches" / "linrange.spice"
 SCHEMATIC_REPLICA = "@m.xdut.xmr.msky130_fd_pr__pfet_01v8[id]"
 MODES = ("ohmic", "saturated")
 COLUMNS = ("v-sweep", "i_out", "vtop", "i_replica")
-PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I | re.M)
+PARAM_CARD = re.compile(r"^\.param\b", re.I)
+ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|[^\s'{\"]+)")
 MIN_POINTS = 21
+SPAN = 0.4
 FIGURES = ("v5_ratio", "v5_ohmic_mv", "v5_saturated_mv", "vl_ohmic_mv", "vl_saturated_mv", "vl_ratio", "ibsat_na",
            "gm0_ohmic_ns", "gm0_saturated_ns", "gm0_over_max_ohmic", "gm0_over_max_saturated",
-           "vtop_ohmic", "vtop_saturated", "replica_drift_pct")
+           "vtop_ohmic", "vtop_saturated", "replica_drift_pct", "it_na", "tail_ratio")
 
 
 # Sweep files
@@ -52,6 +54,12 @@ def read_sweep(path):
     x = sweep["v-sweep"]
     if any(b <= a for a, b in zip(x, x[1:])):
         raise BenchError(f"{path.name}: the sweep does not rise")
+
+    # check both ends against +/-SPAN within half the widest step
+    half_step = max(b - a for a, b in zip(x, x[1:])) / 2 * (1 + 1e-6)
+    for end, target in ((x[0], -SPAN), (x[-1], SPAN)):
+        if abs(end - target) > half_step:
+            raise BenchError(f"{path.name}: the sweep ends at {end:.4g} V, not at {target:+g} V")
     return sweep
 
 
@@ -87,21 +95,26 @@ def measure(sweep):
         "gm0": gm[start],
         "gm0_over_max": gm[start] / max(gm),
         "vtop": sweep["vtop"][start],
+        "replica": sweep["i_replica"][start],
         "drift": drift(sweep["i_replica"]),
     }
 
 
-def figures(ohmic, saturated):
+def figures(ohmic, saturated, k):
     """Return the printed figures from the two modes' measurements.
 
     I_b,sat is half the output swing of the saturated mode, whose tail saturates
-    over the whole sweep; V_L of each mode is I_b,sat / G_m(0).
+    over the whole sweep; V_L of each mode is I_b,sat / G_m(0). I_t is k times
+    the replica current of the saturated run at zero input.
     """
     if saturated["v5"] <= 0:
         raise BenchError("V_5% of the saturated mode is zero")
     ibsat = saturated["half_swing"]
     if ibsat <= 0:
         raise BenchError("the saturated mode's output swing is not positive")
+    if not k > 0:
+        raise BenchError(f"the pair over replica size ratio is {k}, not positive")
+    tail = k * saturated["replica"]
     vl_ohmic, vl_saturated = ibsat / ohmic["gm0"], ibsat / saturated["gm0"]
     return {
         "v5_ratio": ohmic["v5"] / saturated["v5"],
@@ -118,13 +131,31 @@ def figures(ohmic, saturated):
         "vtop_ohmic": ohmic["vtop"],
         "vtop_saturated": saturated["vtop"],
         "replica_drift_pct": 100 * max(ohmic["drift"], saturated["drift"]),
+        "it_na": 1e9 * tail,
+        "tail_ratio": ibsat / tail,
     }
 
 
 # Deck
 
+def assignments(card):
+    """Return the (name, value) pairs of one .param card."""
+    rest = PARAM_CARD.sub("", card.strip(), count=1)
+    pairs, position = [], 0
+    while rest[position:].strip():
+        match = ASSIGNMENT.match(rest, position)
+        if not match:
+            raise BenchError(f"unreadable .param card: {card.strip()!r}")
+        pairs.append((match.group(1).lower(), match.group(2)))
+        position = match.end()
+    if not pairs:
+        raise BenchError(f"empty .param card: {card.strip()!r}")
+    return pairs
+
+
 def header_parameters(header_text):
-    return {match.group(1).lower() for match in PARAM.finditer(header_text)}
+    return {name for card in join_continuations(header_text) if PARAM_CARD.match(card.strip())
+            for name, _ in assignments(card)}
 
 
 def replica_lines(line, tokens):
@@ -148,10 +179,15 @@ def build_deck(header, netlist, deck_text):
     tokens = current_vectors(find_group(devices, "replica"))
     supplied = header_parameters(Path(header).read_text())
     body, kinds = [], []
-    for line in lines[1:]:
-        match = PARAM.match(line)
+    for number, line in enumerate(lines[1:], start=2):
+        if line.startswith("+") and PARAM_CARD.match(lines[number - 2].strip()):
+            raise BenchError(f"line {number} continues a .param card")
+
         # keep a default only where the header does not set the parameter
-        if match and match.group(1).lower() in supplied:
+        if PARAM_CARD.match(line.strip()):
+            kept = [f"{name}={value}" for name, value in assignments(line) if name not in supplied]
+            if kept:
+                body.append(".param " + " ".join(kept))
             continue
         if SCHEMATIC_REPLICA in line:
             line, kind = replica_lines(line, tokens)
@@ -167,12 +203,13 @@ def run(header, netlist, folder, deck_path=DECK):
     deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise BenchError(f"{deck_path} is not built; run make all")
+    k = replica_ratio(read_devices(Path(netlist).read_text()))
     for mode in MODES:
         (folder / f"linrange_{mode}.txt").unlink(missing_ok=True)
     (folder / "linrange.spice").write_text(build_deck(header, netlist, deck_path.read_text()))
     run_ngspice(folder, "linrange.spice", "linrange.log", "linrange: ")
     ohmic, saturated = (measure(read_sweep(folder / f"linrange_{mode}.txt")) for mode in MODES)
-    return figures(ohmic, saturated)
+    return figures(ohmic, saturated, k)
 
 
 def main():

@@ -4,7 +4,9 @@
 # kind "ohmic":  i = sinh(u)/(beta + cosh(u)), u = a*x/2 (the ohmic pair's closed form)
 # kind "notch":  tanh with a Gaussian dip of the transconductance, depth chosen so
 #                that G_m falls to `floor` of its largest value at x0
-# step and span give the sweep grid in volts; replica_spread spreads i_replica linearly
+# step and span give the sweep grid in volts, low and high move one end, offset moves both
+# replica_spread spreads i_replica linearly from the first point to the last
+# output_offset adds a constant to i_out, and vtop rises from 1 V by vtop_slope per volt of sweep
 
 [tanh_fine]
 kind = "tanh"
@@ -89,3 +91,45 @@ kind = "tanh"
 a = 20.0
 step = 0.001
 replica_spread = 0.03
+
+[linear_to_the_ends]
+kind = "tanh"
+a = 1.0
+step = 0.001
+
+[top_short_inside]
+kind = "tanh"
+a = 20.0
+step = 0.001
+high = 0.39951
+
+[top_short_past]
+kind = "tanh"
+a = 20.0
+step = 0.001
+high = 0.39949
+
+[bottom_short_inside]
+kind = "tanh"
+a = 20.0
+step = 0.001
+low = -0.39951
+
+[bottom_short_past]
+kind = "tanh"
+a = 20.0
+step = 0.001
+low = -0.39949
+
+[one_sided]
+kind = "tanh"
+a = 20.0
+step = 0.001
+high = 0.05
+
+[offset_and_moving_rail]
+kind = "tanh"
+a = 20.0
+step = 0.001
+output_offset = 3e-8
+vtop_slope = 0.5
