@@ -69,6 +69,14 @@ def test_current_that_never_settles_reads_the_whole_run(tmp_path):
     assert values["tail_end_na"] == pytest.approx(150)
 
 
+@pytest.mark.parametrize("case, expected", [
+    ("ends_4pct_over", 40.25), ("ends_4pct_under", 40.25), ("ends_6pct_over", 990), ("ends_6pct_under", 990),
+])
+def test_band_of_five_percent(tmp_path, case, expected):
+    # a current that ends 6 % off never enters the band, one 4 % off enters it at the step
+    assert settle(case, tmp_path)["settle_us"] == pytest.approx(expected, abs=0.5)
+
+
 def test_settling_within_the_ramp_reads_zero(tmp_path):
     assert settle("settled_in_ramp", tmp_path)["settle_us"] == 0
 

@@ -1,0 +1,5 @@
+* stand-in cell that ends 6 % over its operating point
+.subckt ohmic_pair vdd vss inp inn vcm outp outn iref
+itail vdd outp dc 200n pwl(0 0 10u 0 50u 0 50.5u 212n)
+riref iref vss 1meg
+.ends
