@@ -37,7 +37,7 @@ def test_sink_ratio_from_unit_counts():
 
 def test_dummies_and_other_mirrors_are_left_out():
     names = {d["name"] for group in rail.GROUPS for d in rail.find_group(devices("flat_cell.spice"), group)}
-    assert not names & {"x8", "x9", "x10", "x11"}
+    assert not names & {"x8", "x9", "x10", "x11", "x13", "x14", "x15"}
 
 
 def test_replica_ratio_from_unit_counts():
