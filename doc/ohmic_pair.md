@@ -56,7 +56,7 @@ I_b,sat/I_t depends on the match of the mirrors that set MR's current (MNF, MPL 
 
 The rail bench (`sim/benches/rail.py`) sums the currents of every unit of MNB and of MR in the extracted netlist and prints I_b,sat/I_t. Two project rows hold it on the extracted cell, both at V_CM of 0.15 V and 0.4 V.
 
-| Row | Limit | Result, `signoff run` of 2026-12-23 | Where |
+| Row | Limit | Result, `signoff run` of 2026-12-24 | Where |
 |---|---|---|---|
 | `bias_ratio` | 3.8 to 4.2, all 13 corners | 3.924 to 4.146 | ss −40 °C 1.5 V at 0.15 V, ff 85 °C 1.5 V at 0.4 V |
 | `bias_ratio_spread` | sigma/mean at most 0.02, 40 mismatch samples | 0.0115 (0.15 V), 0.0116 (0.4 V) | ss −40 °C 1.5 V |
@@ -73,6 +73,37 @@ These sizings were tried on the schematic with the kit's mismatch at ss −40 °
 | 3, this cell | 9, 1 | 8/1 | 1.25 % | kept, MC keeps at least 0.17 V of V_DS |
 
 With MX at 8/1 µm, `vbn` and with it `nd` sit about 0.1 V lower, which gives MC the V_DS that attempt 2 lacked. A grounded 2 pF compensation capacitor on `ng`, as in the first cell, rang with an undershoot of 0.67 to 0.95 of the step peak once MR was eight times larger, so the cell uses the Miller capacitor CM instead.
+
+### Tail ratio
+
+The sinks' ratio counts MNB's current, so it cannot see MT. A tail drawn larger or smaller than MD leaves it unchanged. The linrange bench therefore also measures I_b,sat/I_t where the analysis defines it. I_b,sat is the tail's own saturated current, taken as half the output swing of the saturated mode (`ibsat_na`), and I_t is k times MR's current in the same run, at ΔV_in = 0 (`tail_ratio`). At ±0.4 V the saturated pair is switched to within 0.2 % (tanh of x is 0.9986 at 85 °C for κ = 0.56), so the figure reads that much low. Two project rows hold it on the extracted cell at V_CM of 0.15 V and 0.4 V.
+
+| Row | Limit | Result, `signoff run` of 2026-12-24 | Where |
+|---|---|---|---|
+| `tail_ratio` | 3.8 to 4.2, all 13 corners | 3.828 to 4.079 | ss −40 °C 1.5 V at 0.15 V, ff 85 °C 1.5 V at 0.4 V |
+| `tail_ratio_spread` | sigma/mean at most 0.02, 40 mismatch samples | 0.0132 (0.15 V), 0.0133 (0.4 V) | ss −40 °C 1.5 V |
+
+The tail ratio is 1.6 % (85 °C) to 2.5 % (−40 °C) below the sinks' ratio at every corner, as the table shows (same run). When the pair has switched, MT keeps only a few hundred millivolts of V_SD, while MD, a diode, keeps a whole V_SG. MT then carries less than MD at the same gate voltage, through channel-length modulation and drain-induced barrier lowering at L = 2 µm. With the pair switched at tt 27 °C on the schematic, MT has 0.224 V of V_SD against MD's 0.806 V, and carries 0.9808 of MD's current. `make test` compares that current ratio with the tail ratio over the sinks' ratio (3.903 against 3.980) within 0.003. It also holds I_t within 0.2 % of the rail bench's figure, and I_b,sat and the ratio within 5 % of the sinks' figures.
+
+| Corner | Tail ratio, 0.15 V | Sink ratio, 0.15 V | Difference | Tail ratio, 0.4 V | Sink ratio, 0.4 V | Difference |
+|---|---|---|---|---|---|---|
+| tt 27 °C 1.8 V | 3.903 | 3.980 | −1.9 % | 4.035 | 4.115 | −1.9 % |
+| tt −40 °C 1.5 V | 3.836 | 3.932 | −2.4 % | 3.977 | 4.076 | −2.4 % |
+| tt −40 °C 1.8 V | 3.838 | 3.934 | −2.4 % | 3.979 | 4.079 | −2.4 % |
+| tt 85 °C 1.5 V | 3.941 | 4.005 | −1.6 % | 4.073 | 4.140 | −1.6 % |
+| tt 85 °C 1.8 V | 3.940 | 4.005 | −1.6 % | 4.073 | 4.140 | −1.6 % |
+| ss −40 °C 1.5 V | 3.828 | 3.924 | −2.4 % | 3.969 | 4.069 | −2.5 % |
+| ss −40 °C 1.8 V | 3.832 | 3.928 | −2.4 % | 3.972 | 4.072 | −2.5 % |
+| ss 85 °C 1.5 V | 3.935 | 4.000 | −1.6 % | 4.068 | 4.135 | −1.6 % |
+| ss 85 °C 1.8 V | 3.935 | 3.999 | −1.6 % | 4.067 | 4.135 | −1.6 % |
+| ff −40 °C 1.5 V | 3.844 | 3.939 | −2.4 % | 3.985 | 4.084 | −2.4 % |
+| ff −40 °C 1.8 V | 3.845 | 3.940 | −2.4 % | 3.986 | 4.085 | −2.4 % |
+| ff 85 °C 1.5 V | 3.947 | 4.010 | −1.6 % | 4.079 | 4.146 | −1.6 % |
+| ff 85 °C 1.8 V | 3.946 | 4.010 | −1.6 % | 4.079 | 4.145 | −1.6 % |
+
+The tail ratio meets its window at every corner without mismatch, but its least figure, 3.828 at ss −40 °C 1.5 V and V_CM 0.15 V, lies only 0.7 % above the window. In the 40 mismatch samples of the `tail_ratio_spread` row at that corner, 12 samples fell below 3.8 at 0.15 V (least 3.726, mean 3.830) and none at 0.4 V (3.861 to 4.074). No row gates each sample today. The sinks' ratio of the same samples stayed within its window (3.827 to 4.177). The lower ratio at −40 °C moves the cell away from the flatness edge of DR18.
+
+The fault `tail_units_x125` draws MT with 40 units in place of 32 in the schematic and the layout and leaves MD alone. In the same run the sinks' ratio was unchanged, while the tail ratio read 4.782 to 5.095 at all 26 corner and common-mode points, and `tail_ratio` failed.
 
 ## Devices
 
@@ -215,12 +246,14 @@ The saturated mode lowers both inputs by 150 mV and keeps `vcm`, so `vtop` stays
 | `gm0_over_max_ohmic`, `gm0_over_max_saturated` | G_m(0)/G_m,max |
 | `vtop_ohmic`, `vtop_saturated` | `vtop` at ΔV_in = 0 |
 | `replica_drift_pct` | (largest − least)/mean of MR's current over the sweep, the greater of the two modes (DR1) |
+| `it_na` | I_t, k times MR's current at ΔV_in = 0 of the saturated mode's sweep, with k the W/L of one input device over MR's, read from the netlist |
+| `tail_ratio` | `ibsat_na` over `it_na`, the I_b,sat/I_t of the analysis (DR8) |
 
-A sweep file with a missing, cut, garbled or non-finite line, a sweep without a point at 0 V, or a G_m that stays within 5 % to the end of the sweep stops the bench with an error.
+A sweep file with a missing, cut, garbled or non-finite line, a sweep that does not reach −0.4 V and +0.4 V within half a step, a sweep without a point at 0 V, or a G_m that stays within 5 % to the end of the sweep stops the bench with an error. The bench deletes the sweep files of an earlier run before it starts ngspice, so a run that writes none fails. A parameter that the signoff header sets replaces the deck's default, whichever place it takes on a `.param` card with several names.
 
 ### Results
 
-Three rows use the bench on the extracted cell at all 13 corners: the specification's `v5_ratio` (at least 3) at the bench's own common mode, the floor of 0.15 V (DR3), and the project rows `v5_ratio_high_cm` (at least 3, V_CM = 0.4 V) and `replica_drift` (at most 2 %, both common modes). All three were met in the `signoff run` of 2026-12-24, with the figures below.
+Three rows use the bench on the extracted cell at all 13 corners: the specification's `v5_ratio` (at least 3) at the bench's own common mode, the floor of 0.15 V (DR3), and the project rows `v5_ratio_high_cm` (at least 3, V_CM = 0.4 V) and `replica_drift` (at most 2 %, both common modes). All three were met in the `signoff run` of 2026-12-24, with the figures below. The rows `tail_ratio` and `tail_ratio_spread` read the same runs (see Tail ratio).
 
 | Corner | Ratio, V_CM 0.15 V | V_5% ohmic (mV) | V_5% saturated (mV) | G_m(0)/G_m,max ohmic | Ratio, V_CM 0.4 V | V_5% ohmic (mV) | V_5% saturated (mV) | G_m(0)/G_m,max ohmic |
 |---|---|---|---|---|---|---|---|---|
@@ -270,7 +303,11 @@ The fault `tail_width_x4` makes MT four times as wide in the schematic and the l
 | the ohmic closed form with G_m(0)/G_m,max of 0.949 and 0.951 | 0 and a positive V_5% |
 | β = 4 | V_5% = 0, ratio 0 |
 | a replica current that rises by 3 % over the sweep, in either mode | drift 2.96 % |
-| cut, garbled, non-finite, falling, short and headerless files, no point at 0 V, a sweep too narrow to cross | an error |
+| an output offset of 30 nA and a `vtop` that rises 0.5 V per volt of sweep | the same half swing and G_m(0) as without, `vtop` read at ΔV_in = 0 |
+| a replica current that rises by 3 % over the sweep, as the saturated or the ohmic mode, k = 2 | I_t from the saturated mode at ΔV_in = 0, in both orders |
+| an end 0.49 step short of ±0.4 V, and 0.51 step short, at each end; a sweep from −0.4 V to +0.05 V | the first passes, the others fail |
+| cut, garbled, non-finite, falling, short and headerless files, no point at 0 V, a G_m within 5 % to both ends, k of 0, −1 or NaN | an error |
+| a stand-in ngspice that exits 0 and writes no sweep beside the last run's files, and one that prints `Error:` and exits 0 | an error |
 
 It also runs the bench on the schematic netlist at tt 27 °C 1.8 V and compares G_m(0) from the sweep with an ac analysis at ΔV_in = 0 of the same circuit, within 0.5 %. In its run of 2026-12-24 the sweep gave 2452.3 nS (ohmic) and 5711.5 nS (saturated), and the ac analysis 2452.3 nS and 5711.2 nS. The converted deck ran first with `signoff sim signoff/ohmic_amp.toml linrange --corner tt_27_1v8 --schematic`, with a ratio of 4.787 at V_CM = 0.15 V.
 
