@@ -103,7 +103,7 @@ The tail ratio is 1.6 % (85 °C) to 2.5 % (−40 °C) below the sinks' ratio at 
 
 The tail ratio meets its window at every corner without mismatch, but its least figure, 3.828 at ss −40 °C 1.5 V and V_CM 0.15 V, lies only 0.7 % above the window. In the 40 mismatch samples of the `tail_ratio_spread` row at that corner, 12 samples fell below 3.8 at 0.15 V (least 3.726, mean 3.830) and none at 0.4 V (3.861 to 4.074). No row gates each sample today. The sinks' ratio of the same samples stayed within its window (3.827 to 4.177). The lower ratio at −40 °C moves the cell away from the flatness edge of DR18.
 
-The fault `tail_units_x125` draws MT with 40 units in place of 32 in the schematic and the layout and leaves MD alone. In the same run the sinks' ratio was unchanged, while the tail ratio read 4.782 to 5.095 at all 26 corner and common-mode points, and `tail_ratio` failed.
+The fault `tail_units_x125` draws MT with 40 units in place of 32 in the schematic and the layout and leaves MD alone. In the `signoff run` of 2026-12-24 its tail ratio read 4.782 to 5.095 at all 26 corner and common-mode points, and `tail_ratio` failed. A `signoff sim` of the rail bench on the patched copy's extracted cell at tt 27 °C gave the same sinks' ratio as the unpatched cell, 3.980 at V_CM 0.15 V and 4.115 at 0.4 V, which the row `bias_ratio` would have passed.
 
 ## Devices
 
