@@ -25,7 +25,8 @@ PASSIVES = {None: "nom", "high": "high", "low": "low"}
 MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.I)
-PARAM = re.compile(r"^\.param\s+(.*)$", re.I)
+PARAM_CARD = re.compile(r"^\.param\b", re.I)
+ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|[^\s'{\"]+)")
 GRID = re.compile(r"^\s*foreach\s+vcm_mv\s+(.+)$", re.M)
 STARTS = re.compile(r"^\s*\w+_vcm\d+")
 LINE = re.compile(r"^(\w+)_vcm(\d+) = (\S+)$")
@@ -79,15 +80,27 @@ def deck_text(path=DECK):
     return "\n".join(lines) + "\n"
 
 
+def param_assignments(card):
+    """Return the (name, value) pairs of one .param card."""
+    rest = PARAM_CARD.sub("", card.strip(), count=1)
+    pairs, position = [], 0
+    while rest[position:].strip():
+        match = ASSIGNMENT.match(rest, position)
+        if not match:
+            raise OpError(f"unreadable .param card: {card.strip()!r}")
+        pairs.append((match.group(1).lower(), match.group(2)))
+        position = match.end()
+    if not pairs:
+        raise OpError(f"empty .param card: {card.strip()!r}")
+    return pairs
+
+
 def deck_parameters(text):
     """Return {name: value} of the .param lines, the last of each name winning as in ngspice."""
     values = {}
     for line in text.splitlines():
-        match = PARAM.match(line.strip())
-        if not match:
-            continue
-        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", match.group(1)):
-            values[name.lower()] = value
+        if PARAM_CARD.match(line.strip()):
+            values.update(param_assignments(line))
     return values
 
 

@@ -294,10 +294,16 @@ DECK_TEXT = "\n".join([
 ])
 
 
+def deck_for(header, cell, text):
+    """Build the bench deck on a cell netlist of tests/cases/rail."""
+    netlist = ROOT / "tests" / "cases" / "rail" / cell
+    return linrange.build_deck(header, netlist, rail.read_devices(netlist.read_text()), text)
+
+
 def test_deck_sums_the_extracted_replica(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n.param vcm=0.4\n")
-    deck = linrange.build_deck(header, ROOT / "tests" / "cases" / "rail" / "flat_cell.spice", DECK_TEXT)
+    deck = deck_for(header, "flat_cell.spice", DECK_TEXT)
     lines = deck.splitlines()
     assert "save all @m.xdut.x2.msky130_fd_pr__pfet_01v8[id] @m.xdut.x3.msky130_fd_pr__pfet_01v8[id]" in lines
     assert "let i_replica = @m.xdut.x2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.x3.msky130_fd_pr__pfet_01v8[id]" in lines
@@ -308,23 +314,20 @@ def test_deck_sums_the_extracted_replica(tmp_path):
 @pytest.mark.parametrize("case", ["two_names_header", "continued_header"])
 def test_every_name_of_a_header_card_replaces_the_default(case):
     print(f"linrange: deck under {case}")
-    deck = linrange.build_deck(CASES / f"{case}.spice", ROOT / "tests" / "cases" / "rail" / "flat_cell.spice",
-                               DECK_TEXT)
+    deck = deck_for(CASES / f"{case}.spice", "flat_cell.spice", DECK_TEXT)
     lines = deck.splitlines()
     assert ".param vcm=0.15" not in lines and ".param iref=75n" in lines
 
 
 def test_deck_card_keeps_the_names_the_header_leaves():
     text = DECK_TEXT.replace(".param iref=75n\n.param vcm=0.15", ".param iref=75n vcm=0.15 vdrain={vdd/2}")
-    deck = linrange.build_deck(CASES / "two_names_header.spice",
-                               ROOT / "tests" / "cases" / "rail" / "flat_cell.spice", text)
+    deck = deck_for(CASES / "two_names_header.spice", "flat_cell.spice", text)
     assert ".param iref=75n vdrain={vdd/2}" in deck.splitlines()
 
 
 def test_garbled_header_card_fails():
     with pytest.raises(linrange.BenchError, match="unreadable .param card"):
-        linrange.build_deck(CASES / "garbled_header.spice", ROOT / "tests" / "cases" / "rail" / "flat_cell.spice",
-                            DECK_TEXT)
+        deck_for(CASES / "garbled_header.spice", "flat_cell.spice", DECK_TEXT)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -339,7 +342,7 @@ def test_bad_deck_fails(tmp_path, text, message):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     with pytest.raises(linrange.BenchError, match=message):
-        linrange.build_deck(header, ROOT / "tests" / "cases" / "rail" / "flat_cell.spice", text)
+        deck_for(header, "flat_cell.spice", text)
 
 
 # ngspice runs that leave no new sweep
@@ -371,7 +374,7 @@ def test_cell_without_replica_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     with pytest.raises(linrange.BenchError, match="no replica device"):
-        linrange.build_deck(header, ROOT / "tests" / "cases" / "rail" / "no_replica.spice", DECK_TEXT)
+        deck_for(header, "no_replica.spice", DECK_TEXT)
 
 
 # Second simulation: G_m(0) of the sweep against ngspice's small-signal analysis

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sim"))
 sys.path.insert(0, str(ROOT / "sim" / "benches"))
-from op import OpError as BenchError, command_main, join_continuations, run_ngspice  # noqa: E402
+from op import (OpError as BenchError, PARAM_CARD, command_main, deck_parameters,  # noqa: E402
+                join_continuations, param_assignments, run_ngspice)
 from probias import ProbiasError  # noqa: E402
 from probias.curves import transconductance, v5, zero_index  # noqa: E402
 from rail import current_vectors, find_group, read_devices, replica_ratio  # noqa: E402
@@ -18,8 +19,6 @@ DECK = ROOT / "build" / "benches" / "linrange.spice"
 SCHEMATIC_REPLICA = "@m.xdut.xmr.msky130_fd_pr__pfet_01v8[id]"
 MODES = ("ohmic", "saturated")
 COLUMNS = ("v-sweep", "i_out", "vtop", "i_replica")
-PARAM_CARD = re.compile(r"^\.param\b", re.I)
-ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|[^\s'{\"]+)")
 MIN_POINTS = 21
 SPAN = 0.4
 FIGURES = ("v5_ratio", "v5_ohmic_mv", "v5_saturated_mv", "vl_ohmic_mv", "vl_saturated_mv", "vl_ratio", "ibsat_na",
@@ -138,24 +137,8 @@ def figures(ohmic, saturated, k):
 
 # Deck
 
-def assignments(card):
-    """Return the (name, value) pairs of one .param card."""
-    rest = PARAM_CARD.sub("", card.strip(), count=1)
-    pairs, position = [], 0
-    while rest[position:].strip():
-        match = ASSIGNMENT.match(rest, position)
-        if not match:
-            raise BenchError(f"unreadable .param card: {card.strip()!r}")
-        pairs.append((match.group(1).lower(), match.group(2)))
-        position = match.end()
-    if not pairs:
-        raise BenchError(f"empty .param card: {card.strip()!r}")
-    return pairs
-
-
 def header_parameters(header_text):
-    return {name for card in join_continuations(header_text) if PARAM_CARD.match(card.strip())
-            for name, _ in assignments(card)}
+    return set(deck_parameters("\n".join(join_continuations(header_text))))
 
 
 def replica_lines(line, tokens):
@@ -168,14 +151,13 @@ def replica_lines(line, tokens):
     raise BenchError(f"the replica current stands in an unexpected line: {line.strip()!r}")
 
 
-def build_deck(header, netlist, deck_text):
+def build_deck(header, netlist, devices, deck_text):
     """Return the bench deck: header, netlist and the converted testbench with the netlist's replica."""
     lines = deck_text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("the converted deck has no title line")
     if not any(line.strip().lower() == ".end" for line in lines):
         raise BenchError("the converted deck has no .end")
-    devices = read_devices(Path(netlist).read_text())
     tokens = current_vectors(find_group(devices, "replica"))
     supplied = header_parameters(Path(header).read_text())
     body, kinds = [], []
@@ -185,7 +167,7 @@ def build_deck(header, netlist, deck_text):
 
         # keep a default only where the header does not set the parameter
         if PARAM_CARD.match(line.strip()):
-            kept = [f"{name}={value}" for name, value in assignments(line) if name not in supplied]
+            kept = [f"{name}={value}" for name, value in param_assignments(line) if name not in supplied]
             if kept:
                 body.append(".param " + " ".join(kept))
             continue
@@ -203,13 +185,13 @@ def run(header, netlist, folder, deck_path=DECK):
     deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise BenchError(f"{deck_path} is not built; run make all")
-    k = replica_ratio(read_devices(Path(netlist).read_text()))
+    devices = read_devices(Path(netlist).read_text())
     for mode in MODES:
         (folder / f"linrange_{mode}.txt").unlink(missing_ok=True)
-    (folder / "linrange.spice").write_text(build_deck(header, netlist, deck_path.read_text()))
+    (folder / "linrange.spice").write_text(build_deck(header, netlist, devices, deck_path.read_text()))
     run_ngspice(folder, "linrange.spice", "linrange.log", "linrange: ")
     ohmic, saturated = (measure(read_sweep(folder / f"linrange_{mode}.txt")) for mode in MODES)
-    return figures(ohmic, saturated, k)
+    return figures(ohmic, saturated, replica_ratio(devices))
 
 
 def main():
