@@ -21,10 +21,10 @@ $(MAGIC_RC):
 	@exit 1
 
 # draw each cell from its script, headless, in the repository root
-build/layout/%.gds: layout/%.tcl layout/layout.mk | $(MAGIC_RC)
+build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/layout.mk | $(MAGIC_RC)
 	@echo "magic: layout $*"
 	@rm -f $@
 	@mkdir -p $(@D)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.out 2>&1 || { tail -20 build/layout/$*.out; exit 1; }
 	@test -s $@ || { echo "magic: no GDS for $*"; tail -20 build/layout/$*.out; exit 1; }
-	@grep -E '^$*:|^  row' build/layout/$*.out || true
+	@grep -E '^$*:|^  (mirror )?row' build/layout/$*.out || true

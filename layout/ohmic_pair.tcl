@@ -26,200 +26,11 @@ set device_table {
 set cell_name ohmic_pair
 set gds_path build/layout/ohmic_pair.gds
 
-foreach entry $device_table {
-    lassign $entry name type w l units drain gate source bulk
-    dict set dev $name [dict create type $type w $w l $l units $units \
-            drain $drain gate $gate source $source bulk $bulk]
-}
-proc dev_get {name key} {
-    global dev
-    return [dict get $dev $name $key]
-}
-
-# Drawing helpers
-proc on_grid {v} {
-    return [expr {round($v * 200.0) / 200.0}]
-}
-
-proc to_um {v} {
-    return [format "%.3fum" [on_grid $v]]
-}
-
-proc draw_rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [to_um $x1] [to_um $y1] [to_um $x2] [to_um $y2]
-    paint $layer
-}
-
-proc draw_square {layer x y half} {
-    draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-            [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc draw_via1 {x y} {
-    draw_square m1 $x $y 0.16
-    draw_square m2 $x $y 0.16
-    draw_square via1 $x $y 0.13
-}
-
-proc draw_via2 {x y} {
-    draw_square m2 $x $y 0.185
-    draw_square m3 $x $y 0.2
-    draw_square via2 $x $y 0.14
-}
-
-proc draw_via12 {x y} {
-    draw_via1 $x $y
-    draw_via2 $x $y
-}
-
-proc draw_via3 {x y} {
-    draw_square m3 $x $y 0.3
-    draw_square m4 $x $y 0.3
-    draw_square via3 $x $y 0.16
-}
-
-# Vertical m1 line from a terminal to a track, with the via on the track
-proc draw_stub {x y_from y_to {half 0.115}} {
-    set y_end [expr {$y_to > $y_from ? $y_to + 0.16 : $y_to - 0.16}]
-    draw_rect m1 [expr {$x - $half}] $y_from [expr {$x + $half}] $y_end
-    draw_via1 $x $y_to
-}
-
-# Tap bar with contacts and li/m1 along its long axis
-proc tap_bar {diff contact x1 y1 x2 y2 {inset 0.3}} {
-    draw_rect $diff $x1 $y1 $x2 $y2
-    draw_rect li $x1 $y1 $x2 $y2
-    draw_rect m1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 >= $y2 - $y1} {
-        set yc [expr {($y1 + $y2) / 2.0}]
-        set cx1 [expr {$x1 + $inset}]
-        set cx2 [expr {$x2 - $inset}]
-        draw_rect $contact $cx1 [expr {$yc - 0.085}] $cx2 [expr {$yc + 0.085}]
-        draw_rect mcon $cx1 [expr {$yc - 0.085}] $cx2 [expr {$yc + 0.085}]
-    } else {
-        set xc [expr {($x1 + $x2) / 2.0}]
-        set cy1 [expr {$y1 + $inset}]
-        set cy2 [expr {$y2 - $inset}]
-        draw_rect $contact [expr {$xc - 0.085}] $cy1 [expr {$xc + 0.085}] $cy2
-        draw_rect mcon [expr {$xc - 0.085}] $cy1 [expr {$xc + 0.085}] $cy2
-    }
-}
-
-# Closed tap ring; x1..y2 is the outer edge
-proc tap_ring {diff contact x1 y1 x2 y2 width} {
-    set ix1 [expr {$x1 + $width}]
-    set ix2 [expr {$x2 - $width}]
-    set iy1 [expr {$y1 + $width}]
-    set iy2 [expr {$y2 - $width}]
-    tap_bar $diff $contact $x1 $y1 $ix1 $y2
-    tap_bar $diff $contact $ix2 $y1 $x2 $y2
-    tap_bar $diff $contact $x1 $y1 $x2 $iy1 [expr {$width + 0.3}]
-    tap_bar $diff $contact $x1 $iy2 $x2 $y2 [expr {$width + 0.3}]
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [to_um $x1] [to_um $y1] [to_um $x2] [to_um $y2]
-    label $name c $layer
-    port make $index
-}
-
-# Device cells from the kit generators
-set rules [dict create pfet [dict create model sky130_fd_pr__pfet_01v8 \
-        gtype pfet poly_cont 0.32] \
-        nfet [dict create model sky130_fd_pr__nfet_01v8 \
-        gtype nfet poly_cont 0.275]]
-
-proc make_device {type w l nf args} {
-    global rules cell_name
-    set model [dict get $rules $type model]
-    set params [dict create w $w l $l m 1 nf $nf guard 0 topc 1 botc 0 \
-            full_metal 0]
-    foreach {key value} $args {dict set params $key $value}
-    box values 0 0 0 0
-    set inst [magic::gencell_create $model sky130 $params]
-    set cell [instance list celldef $inst]
-    select cell $inst
-    delete
-
-    # Measure the gate area inside the new cell
-    load $cell
-    select top cell
-    select area [dict get $rules $type gtype]
-    lassign [select bbox] gx1 gy1 gx2 gy2
-    select clear
-    load $cell_name
-    set scale 0.005
-    return [dict create cell $cell type $type w $w l $l nf $nf \
-            gx1 [expr {$gx1 * $scale}] gy1 [expr {$gy1 * $scale}] \
-            gx2 [expr {$gx2 * $scale}] gy2 [expr {$gy2 * $scale}] \
-            dx [expr {$l + 0.29}] sd [expr {$l / 2.0 + 0.145}] \
-            poly_cont [dict get $rules $type poly_cont]]
-}
-
-# MIM capacitor cell from the kit generator, measured by its capm
-proc make_capacitor {w l} {
-    global cell_name
-    # The generator clamps w and l to wmax and lmax, which default to 30 um
-    set params [dict create w $w l $l wmax $w lmax $l nx 1 ny 1]
-    box values 0 0 0 0
-    set inst [magic::gencell_create sky130_fd_pr__cap_mim_m3_1 sky130 $params]
-    set cell [instance list celldef $inst]
-    select cell $inst
-    delete
-    load $cell
-    select top cell
-    select area mimcap
-    lassign [select bbox] cx1 cy1 cx2 cy2
-    select clear
-    load $cell_name
-    set scale 0.005
-    return [dict create cell $cell cx1 [expr {$cx1 * $scale}] cy1 [expr {$cy1 * $scale}] \
-            cx2 [expr {$cx2 * $scale}] cy2 [expr {$cy2 * $scale}]]
-}
-
-# Place a capacitor so that its capm top-left corner lands on x_left y_top;
-# returns the capm box in the top cell
-proc place_capacitor {info x_left y_top} {
-    set ox [expr {$x_left - [dict get $info cx1]}]
-    set oy [expr {$y_top - [dict get $info cy2]}]
-    box values 0 0 0 0
-    getcell [dict get $info cell] 0 child 0 0 parent [to_um $ox] [to_um $oy]
-    return [list $x_left [expr {$oy + [dict get $info cy1]}] \
-            [expr {$ox + [dict get $info cx2]}] $y_top]
-}
-
-# Place a device so that its diffusion top-left corner (orientation 0)
-# lands on x_left y_top; returns the terminal geometry in the top cell
-proc place_device {info x_left y_top {orient 0}} {
-    set ox [expr {$x_left - [dict get $info gx1]}]
-    set oy [expr {$y_top - [dict get $info gy2]}]
-    box values 0 0 0 0
-    getcell [dict get $info cell] $orient child 0 0 parent [to_um $ox] [to_um $oy]
-    set l [dict get $info l]
-    set dx [dict get $info dx]
-    set nf [dict get $info nf]
-    set fingers {}
-    set strips {}
-    for {set f 0} {$f < $nf} {incr f} {
-        lappend fingers [expr {$x_left + $l / 2.0 + $f * $dx}]
-    }
-    for {set j 0} {$j <= $nf} {incr j} {
-        lappend strips [expr {$x_left - 0.145 + $j * $dx}]
-    }
-    set yb [expr {$y_top - [dict get $info w]}]
-    set pc [expr {$y_top + [dict get $info poly_cont]}]
-    return [dict create fingers $fingers strips $strips yt $y_top yb $yb \
-            patch $pc patch_half [expr {$l / 2.0 - 0.02}]]
-}
+source [file join [file dirname [info script]] helpers.tcl]
+load_device_table $device_table
 
 puts "ohmic_pair: creating cell"
-cellname create $cell_name
-load $cell_name
-drc off
-units internal
-snap internal
+begin_cell $cell_name
 
 # Core array pattern
 foreach name {XM1 XM2 XMT XMD XMR} {
@@ -227,42 +38,11 @@ foreach name {XM1 XM2 XMT XMD XMR} {
         error "core devices must share one unit size"
     }
 }
-foreach name {XM1 XM2 XMT XMD XMR} {
-    if {[dev_get $name units] % 4 != 0} {
-        error "$name: core unit count must be a multiple of 4"
-    }
+set core_counts [dict create]
+foreach name {XMT XMD XM1 XM2 XMR} {
+    dict set core_counts $name [dev_get $name units]
 }
-
-# Spread the half-row units evenly (largest remainder first)
-set core_names {XMT XMD XM1 XM2 XMR}
-set half_counts [dict create]
-set half_total 0
-foreach name $core_names {
-    dict set half_counts $name [expr {[dev_get $name units] / 4}]
-    incr half_total [dict get $half_counts $name]
-}
-set placed [dict create]
-foreach name $core_names {dict set placed $name 0}
-set half_row {}
-for {set p 0} {$p < $half_total} {incr p} {
-    set best ""
-    set best_lag -1e9
-    foreach name $core_names {
-        set target [expr {double([dict get $half_counts $name]) * ($p + 1) / $half_total}]
-        set lag [expr {$target - [dict get $placed $name]}]
-        if {$lag > $best_lag + 1e-9} {
-            set best $name
-            set best_lag $lag
-        }
-    }
-    lappend half_row $best
-    dict incr placed $best
-}
-set row0 [concat DUMMY $half_row [lreverse $half_row] DUMMY]
-set row1 {}
-foreach name $row0 {
-    lappend row1 [string map {XM1 XM2 XM2 XM1} $name]
-}
+lassign [core_pattern $core_counts {XM1 XM2}] row0 row1
 set columns [llength $row0]
 puts "ohmic_pair: core rows of $columns columns"
 puts "  row 1: [string map {XM1 A XM2 B XMT T XMD D XMR R DUMMY x} $row1]"
@@ -274,14 +54,9 @@ set core_w [dev_get XM1 w]
 set core_l [dev_get XM1 l]
 set pitch [on_grid [expr {$core_l + 0.58 + 0.32}]]
 set sd [dict get $unit sd]
-set ph [expr {$core_l / 2.0 - 0.02}]
-if {$ph < 0.5} {
-    error "core gate length too short for split gate stubs"
-}
 set channel_half 1.995
 set yt0 [expr {-($channel_half + 0.32 + 0.115)}]
 set yb0 [expr {$yt0 - $core_w}]
-set patch0 [expr {$yt0 + 0.32}]
 set x_first [expr {-($columns - 1) / 2.0 * $pitch}]
 
 # Gate tracks in the centre channel
@@ -302,54 +77,8 @@ foreach net $sd_nets {
 
 # Core units and their vias
 puts "ohmic_pair: placing core units"
-set half_gap 0.16
-for {set c 0} {$c < $columns} {incr c} {
-    set x [expr {$x_first + $c * $pitch}]
-    foreach row {0 1} {
-        set name [lindex [set row$row] $c]
-        if {$row == 0} {
-            place_device $unit [expr {$x - $core_l / 2.0}] $yt0 0
-            set drain_x [expr {$x - $sd}]
-            set source_x [expr {$x + $sd}]
-            set sign 1
-            set tracks $track0
-            set gates $gate_track0
-        } else {
-            # The 180 degree copy keeps the array point symmetric
-            box values 0 0 0 0
-            set ox [expr {$x + [dict get $unit gx1] + $core_l / 2.0}]
-            set oy [expr {-$yt0 + [dict get $unit gy2]}]
-            getcell [dict get $unit cell] 180 child 0 0 parent [to_um $ox] [to_um $oy]
-            set drain_x [expr {$x + $sd}]
-            set source_x [expr {$x - $sd}]
-            set sign -1
-            set tracks $track1
-            set gates $gate_track1
-        }
-        set patch_low [expr {$sign * ($patch0 - 0.115)}]
-        if {$name eq "DUMMY"} {
-            draw_rect m1 [expr {$x - $sd - 0.115}] [expr {$sign * ($yt0 - 0.1)}] \
-                    [expr {$x + $sd + 0.115}] [expr {$sign * ($patch0 + 0.115)}]
-            draw_via1 $drain_x [dict get $tracks vtop]
-            draw_via1 $source_x [dict get $tracks vtop]
-            continue
-        }
-        draw_via1 $drain_x [dict get $tracks [dev_get $name drain]]
-        draw_via1 $source_x [dict get $tracks [dev_get $name source]]
-        set gate_net [dev_get $name gate]
-        if {$row == 0} {
-            set sx1 [expr {$x - $ph}]
-            set sx2 [expr {$x - $ph + 0.32}]
-        } else {
-            set sx1 [expr {$x + $ph - 0.32}]
-            set sx2 [expr {$x + $ph}]
-        }
-        set sx [expr {($sx1 + $sx2) / 2.0}]
-        set ty [dict get $gates $gate_net]
-        draw_rect m1 $sx1 $patch_low $sx2 [expr {$ty + $sign * 0.16}]
-        draw_via1 $sx $ty
-    }
-}
+draw_core_array [list $row0 $row1] $unit $pitch $yt0 [list $track0 $track1] \
+        [list $gate_track0 $gate_track1]
 
 # Core tracks
 set track_x2 [expr {-$x_first + $sd + 0.3}]
@@ -591,201 +320,42 @@ tap_bar psd psc $inner_x1 $bar2_y1 $inner_x2 $bar2_y2
 
 # nFET mirror pattern
 puts "ohmic_pair: nFET mirror"
-if {[dev_get XMN0 units] % 2 != 0} {
-    error "XMN0: mirror units come in pairs on a shared drain"
+foreach name {XMN0 XMNP XMNF} {
+    if {[dev_get $name w] != [dev_get XMNB w] || [dev_get $name l] != [dev_get XMNB l]} {
+        error "mirror devices must share one unit size"
+    }
 }
-if {[dev_get XMNP units] != 1} {
-    error "XMNP: drawn as one finger at a row end"
-}
-set pairs_per_row 6
-set n0_pairs [expr {[dev_get XMN0 units] / 2}]
-set nf_pairs [expr {[dev_get XMNF units] / 2}]
-set nb_pairs [expr {[dev_get XMNB units] / 2}]
-set total_pairs [expr {$n0_pairs + $nf_pairs + $nb_pairs}]
-set single_count [expr {1 + [dev_get XMNF units] % 2 + [dev_get XMNB units] % 2}]
-set row_fingers [expr {2 * $pairs_per_row}]
-set mirror_rows [expr {(2 * $total_pairs + $single_count + $row_fingers - 1) / $row_fingers}]
-if {$mirror_rows < 2} {
-    error "mirror: the singles need a first and a last row"
-}
-set last [expr {$mirror_rows - 1}]
-set row_sizes [lrepeat $last $pairs_per_row]
-lappend row_sizes [expr {$total_pairs - $last * $pairs_per_row}]
-if {[lindex $row_sizes end] < $nf_pairs} {
-    error "mirror: the last row has no room for XMNF"
+set mirror_roles [dict create centre [list XMN0 [dev_get XMN0 units]] \
+        fill [list XMNB [dev_get XMNB units]] bottom [list XMNF [dev_get XMNF units]] \
+        edge [list XMNP [dev_get XMNP units]]]
+set mirror_plan [mirror_plan $mirror_roles 6]
+set r 0
+foreach row $mirror_plan {
+    puts "  mirror row $r: [dict get $row left] | [dict get $row pairs] | [dict get $row right]"
+    incr r
 }
 
-# Singles at row ends: XMNB on the first row, XMNP and XMNF on the last
-set row_ends [lrepeat $mirror_rows {{} {}}]
-if {[dev_get XMNB units] % 2 != 0} {
-    lset row_ends 0 0 XMNB
-}
-lset row_ends $last 0 XMNP
-if {[dev_get XMNF units] % 2 != 0} {
-    lset row_ends $last 1 XMNF
-}
-
-# Reference pairs go to the centre of the middle rows, XMNF to the last row;
-# an even row has two centre pairs, and the rows take them in turn
-set grid {}
-for {set r 0} {$r < $mirror_rows} {incr r} {
-    lappend grid [lrepeat [lindex $row_sizes $r] XMNB]
-}
-set order {}
-set mid [expr {($mirror_rows - 1) / 2}]
-for {set k 0} {$k < $mirror_rows} {incr k} {
-    set r [expr {$mid + (($k % 2) ? ($k + 1) / 2 : -$k / 2)}]
-    if {$r >= 0 && $r < $last} {lappend order $r}
-}
-set k 0
-foreach r $order {
-    if {$k >= $n0_pairs} break
-    lset grid $r [expr {([lindex $row_sizes $r] - 1 + $k % 2) / 2}] XMN0
-    incr k
-}
-if {$k < $n0_pairs} {
-    error "XMN0: no room at the mirror centre"
-}
-set nf_pairs_start [expr {([lindex $row_sizes $last] - $nf_pairs) / 2}]
-for {set k 0} {$k < $nf_pairs} {incr k} {
-    lset grid $last [expr {$nf_pairs_start + $k}] XMNF
-}
-
-# Mirror rows: shared dummies at the row ends that are sources
-set mirror_pitch 6.0
-set mirror_yt [expr {$bar2_y1 - 1.0}]
-set mirror_track_nets [dict create vb 0.5 iref 1.3 nd 1.3 np 1.3]
+# Mirror rows, drains on two track heights; iref, nd and np share the lower one
+set mirror_track_offsets [dict create vb 0.5 iref 1.3 nd 1.3 np 1.3]
 set mirror_trunks [dict create vb [list [expr {-$vb_x}] $vb_x] \
         iref [list [expr {-$iref_x}] $iref_x] nd [list [expr {-$nd_x}] $nd_x]]
-set mirror_w [dev_get XMNB w]
-set mirror_l [dev_get XMNB l]
-set mirror_dx [expr {$mirror_l + 0.29}]
-set mirror_track_ys [dict create vb {} iref {} nd {} np {}]
-set bus_ys {}
-set dummy [make_device nfet $mirror_w $mirror_l 1]
-for {set r 0} {$r < $mirror_rows} {incr r} {
-    lassign [lindex $row_ends $r] left_single right_single
-    if {$left_single eq ""} {
-        set strip_nets {vss vss}
-        set gate_nets {vss}
-    } else {
-        set strip_nets [list [dev_get $left_single drain] vss]
-        set gate_nets [list [dev_get $left_single gate]]
-    }
-    foreach name [lindex $grid $r] {
-        lappend gate_nets [dev_get $name gate] [dev_get $name gate]
-        lappend strip_nets [dev_get $name drain] vss
-    }
-    if {$right_single eq ""} {
-        lappend gate_nets vss
-        lappend strip_nets vss
-    } else {
-        lappend gate_nets [dev_get $right_single gate]
-        lappend strip_nets [dev_get $right_single drain]
-    }
-    set nf [llength $gate_nets]
-    if {[llength $strip_nets] != $nf + 1} {
-        error "mirror row $r: strip and finger counts disagree"
-    }
-    set info [make_device nfet $mirror_w $mirror_l $nf]
-    set row_width [expr {($nf - 1) * $mirror_dx + $mirror_l + 0.58}]
-    set dummy_width [expr {$mirror_l + 0.58 + 0.3}]
-    set dummy_offsets {}
-    set left_width 0
-    if {$left_single ne ""} {
-        lappend dummy_offsets [expr {-$dummy_width}]
-        set left_width $dummy_width
-    }
-    if {$right_single ne ""} {
-        lappend dummy_offsets [expr {$row_width + 0.3}]
-    }
-    set full_width [expr {$row_width + [llength $dummy_offsets] * $dummy_width}]
-    set x_left [expr {-$full_width / 2.0 + $left_width + 0.29}]
-    set yt [expr {$mirror_yt - $r * $mirror_pitch}]
-    set t [place_device $info $x_left $yt]
-    set strips [dict get $t strips]
-    set fingers [dict get $t fingers]
-    set yb [dict get $t yb]
-    set pc [dict get $t patch]
-    set mph [dict get $t patch_half]
-    set tap_y2 [expr {$yb - 1.8}]
-    set tap_y1 [expr {$tap_y2 - $ring_width}]
-
-    # Separate dummies where a row end is a drain
-    foreach offset $dummy_offsets {
-        set d [place_device $dummy [expr {$x_left + $offset}] $yt]
-        lassign [dict get $d strips] west east
-        draw_rect m1 [expr {$west - 0.115}] [expr {$yt - 0.1}] [expr {$east + 0.115}] [expr {$pc + 0.115}]
-        foreach s [list $west $east] {
-            draw_rect m1 [expr {$s - 0.115}] $tap_y2 [expr {$s + 0.115}] $yb
-        }
-    }
-
-    # Gate bus over the mirror fingers, dummy gates tied to their outer strip
-    set first [lsearch -not -exact $gate_nets vss]
-    set final [expr {[llength $gate_nets] - 1 - [lsearch -not -exact [lreverse $gate_nets] vss]}]
-    if {[lsearch -exact [lrange $gate_nets $first $final] vss] >= 0} {
-        error "mirror row $r: dummy inside the row"
-    }
-    draw_rect m1 [expr {[lindex $fingers $first] - $mph}] [expr {$pc - 0.115}] \
-            [expr {[lindex $fingers $final] + $mph}] [expr {$pc + 0.285}]
-    foreach {f s} [list 0 0 [expr {$nf - 1}] $nf] {
-        if {[lindex $gate_nets $f] ne "vss"} continue
-        set sx [lindex $strips $s]
-        set fx [lindex $fingers $f]
-        draw_rect m1 [expr {$sx - 0.115}] [expr {$yt - 0.1}] [expr {$sx + 0.115}] [expr {$pc + 0.115}]
-        draw_rect m1 [expr {min($sx, $fx - $mph)}] [expr {$pc - 0.115}] \
-                [expr {max($sx, $fx + $mph)}] [expr {$pc + 0.115}]
-    }
-    foreach x [dict get $mirror_trunks iref] {
-        draw_via12 $x [expr {$pc + 0.085}]
-    }
-    lappend bus_ys [expr {$pc + 0.085}]
-
-    # Strips: sources to the tap bar, drains to their tracks
-    set row_nets {}
-    for {set j 0} {$j <= $nf} {incr j} {
-        set s [lindex $strips $j]
-        set net [lindex $strip_nets $j]
-        if {$net eq "vss"} {
-            draw_rect m1 [expr {$s - 0.115}] $tap_y2 [expr {$s + 0.115}] $yb
-        } else {
-            draw_stub $s $yb [expr {$yb - [dict get $mirror_track_nets $net]}]
-            dict lappend row_nets $net $s
-        }
-    }
-    set used {}
-    dict for {net xs} $row_nets {
-        set ty [expr {$yb - [dict get $mirror_track_nets $net]}]
-        if {$net eq "np"} {
-            set np_x [expr {[tcl::mathfunc::max {*}$xs] + 1.6}]
-            dict set mirror_trunks np [list $np_x]
-        }
-        set trunks [dict get $mirror_trunks $net]
-        set x1 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::min {*}$trunks]) - 0.3}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs], [tcl::mathfunc::max {*}$trunks]) + 0.3}]
-        foreach span $used {
-            lassign $span uy ux1 ux2
-            if {$uy == $ty && $x1 < $ux2 + 0.3 && $x2 > $ux1 - 0.3} {
-                error "mirror row $r: $net track overlaps another"
-            }
-        }
-        lappend used [list $ty $x1 $x2]
-        draw_rect m2 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
-        foreach x $trunks {draw_via2 $x $ty}
-        dict lappend mirror_track_ys $net $ty
-    }
-    if {$r < $last} {
-        tap_bar psd psc $inner_x1 $tap_y1 $inner_x2 $tap_y2
-    } else {
-        set outer_y1 $tap_y1
-    }
+set mirror [draw_mirror_rows $mirror_plan [dev_get XMNB w] [dev_get XMNB l] [expr {$bar2_y1 - 1.0}] 6.0 \
+        $mirror_track_offsets $mirror_trunks iref $inner_x1 $inner_x2 $ring_width]
+set mirror_track_ys [dict get $mirror track_ys]
+set bus_ys [dict get $mirror bus_ys]
+set mirror_trunks [dict get $mirror trunks]
+lassign [dict get $mirror last_tap] outer_y1 last_tap_y2
+set np_x [lindex [dict get $mirror_trunks np] 0]
+if {$np_x > $capacitor_x1 - 1.0 && $np_x < $capacitor_x2 + 1.0} {
+    error "XMNP: the np trunk runs through the capacitor"
 }
 
 # Outer p-tap ring
 puts "ohmic_pair: outer guard ring"
+# Run the ring under the capacitor where the mirror ends above it
 if {$capacitor_y1 - 0.2 < $outer_y1} {
-    error "XCM: the capacitor runs past the outer ring"
+    tap_bar psd psc $inner_x1 $outer_y1 $inner_x2 $last_tap_y2
+    set outer_y1 [on_grid [expr {$capacitor_y1 - 1.0 - $ring_width}]]
 }
 tap_ring psd psc $outer_x1 $outer_y1 $outer_x2 $outer_y2 $ring_width
 
@@ -805,11 +375,6 @@ dict for {net span} $bias_span {
 puts "ohmic_pair: trunks"
 set port_y [expr {$outer_y2 + 1.0}]
 set port_low [expr {$outer_y1 - 1.0}]
-proc draw_trunk {x y1 y2 vias} {
-    draw_rect m3 [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.3}] \
-            [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.3}]
-    foreach y $vias {draw_via2 $x $y}
-}
 set x_outp [expr {-1.5 * $pitch}]
 set x_inp [expr {-2.5 * $pitch}]
 draw_trunk $x_outp [dict get $track0 outp] $port_y [list [dict get $track0 outp] [dict get $track1 outp]]
