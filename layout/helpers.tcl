@@ -335,6 +335,17 @@ proc draw_trunk {x y1 y2 vias} {
     foreach y $vias {draw_via2 $x $y}
 }
 
+# Grow the x span of a net's track in the dict named spans to cover x
+proc widen_span {spans net x} {
+    upvar #0 $spans span
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] x1 x2
+        dict set span $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set span $net [list $x $x]
+    }
+}
+
 # Taps
 
 # Tap bar with contacts and li/m1 along its long axis
@@ -440,6 +451,18 @@ proc make_capacitor {w l} {
     set scale 0.005
     return [dict create cell $cell cx1 [expr {$cx1 * $scale}] cy1 [expr {$cy1 * $scale}] \
             cx2 [expr {$cx2 * $scale}] cy2 [expr {$cy2 * $scale}]]
+}
+
+# Write the cell being drawn as GDS
+proc write_cell {gds_path} {
+    global cell_name
+    puts "$cell_name: writing $gds_path"
+    select top cell
+    puts "$cell_name: cell size [format %.2f [expr {[box width] * 0.005}]] x\
+            [format %.2f [expr {[box height] * 0.005}]] um"
+    file mkdir [file dirname $gds_path]
+    gds write $gds_path
+    puts "$cell_name: done"
 }
 
 # Place a capacitor so that its capm top-left corner lands on x_left y_top;

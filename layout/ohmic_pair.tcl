@@ -138,17 +138,6 @@ foreach net $bias_nets {
     set y [expr {$y - 0.8}]
 }
 set bias_span [dict create]
-proc bias_pin {net x} {
-    global bias_span
-    if {[dict exists $bias_span $net]} {
-        lassign [dict get $bias_span $net] x1 x2
-        if {$x < $x1} {set x1 $x}
-        if {$x > $x2} {set x2 $x}
-        dict set bias_span $net [list $x1 $x2]
-    } else {
-        dict set bias_span $net [list $x $x]
-    }
-}
 set bias_top [expr {[dict get $bias_track ng] - 0.5}]
 set row_a_top [on_grid [expr {$bias_top - 0.5}]]
 
@@ -184,7 +173,7 @@ foreach bx [list [expr {$mv_x1 - 0.32}] [expr {$mv_x2 + 0.32}]] {
     draw_rect m1 [expr {$bx - 0.115}] [expr {$mv_y1 + 0.1}] [expr {$bx + 0.115}] \
             [expr {[dict get $bias_track ng] + 0.16}]
     draw_via1 $bx [dict get $bias_track ng]
-    bias_pin ng $bx
+    widen_span bias_span ng $bx
 }
 
 # Supply well with its vdd tap
@@ -245,7 +234,7 @@ foreach name $pb_row {
     } else {
         foreach {net x} [list [dev_get $name drain] $west [dev_get $name gate] $fx] {
             draw_stub $x $yt [dict get $bias_track $net] [expr {$x == $fx ? 0.16 : 0.115}]
-            bias_pin $net $x
+            widen_span bias_span $net $x
         }
     }
     draw_rect m1 [expr {$east - 0.115}] $ntap_y2 [expr {$east + 0.115}] $yb
@@ -285,7 +274,7 @@ foreach name $stage_row {
             draw_rect m1 [expr {$x - 0.115}] $tap_y1 [expr {$x + 0.115}] [dict get $t yb]
         } else {
             draw_stub $x [dict get $t yt] [dict get $bias_track $net] [expr {$x == $fx ? 0.16 : 0.115}]
-            bias_pin $net $x
+            widen_span bias_span $net $x
         }
     }
     set nx_x [expr {$nx_x + [dev_get $name l] + 0.58 + 1.4}]
@@ -314,7 +303,7 @@ draw_rect m4 [expr {$capacitor_tap_x - 0.3}] [expr {$capacitor_tap_y - 0.5}] \
         [expr {$capacitor_x1 + 2.0}] [expr {$capacitor_tap_y + 0.5}]
 draw_via3 $capacitor_tap_x $capacitor_tap_y
 draw_via2 $capacitor_tap_x $capacitor_tap_y
-bias_pin $capacitor_net $capacitor_tap_x
+widen_span bias_span $capacitor_net $capacitor_tap_x
 
 tap_bar psd psc $inner_x1 $bar2_y1 $inner_x2 $bar2_y2
 
@@ -419,11 +408,5 @@ foreach {name x y} [list vdd $vdd_x $port_low vss {} {} inp $x_inp $port_y inn [
     incr index
 }
 
-# Write GDS
-puts "ohmic_pair: writing $gds_path"
-select top cell
-puts "ohmic_pair: cell size [format %.2f [expr {[box width] * 0.005}]] x [format %.2f [expr {[box height] * 0.005}]] um"
-file mkdir [file dirname $gds_path]
-gds write $gds_path
-puts "ohmic_pair: done"
+write_cell $gds_path
 quit -noprompt

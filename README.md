@@ -22,7 +22,7 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | `make rc` | runs the rail rows on the RC extraction of the pair with `signoff sim`, which CI does not do (see the user guide of `ohmic_pair`) |
 | `make lock` | copies the locked files and adds the rows that are new on the locked pending list (`signoff/sync_pending.py`) |
 
-`.ci/run` installs what the project uses (Debian packages and a Python virtual environment in `.venv`), runs `make` and `make test`, runs the whole sign-off and prints `signoff/pending`. The Debian packages are installed only when it runs as root on a machine with apt-get. Otherwise it prints why the install was skipped and fails unless make, patch, rsync and `python3 -m venv` already work.
+`.ci/run` installs what the project uses (Debian packages and a Python virtual environment in `.venv`), runs `make` and `make test`, runs the whole sign-off and prints `signoff/pending`. The Debian packages are installed only when it runs as root on a machine with apt-get. Otherwise it prints why the install was skipped and fails unless make, patch, rsync, tclsh and `python3 -m venv` already work.
 
 ## Tools you need
 
@@ -31,6 +31,7 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification over corners and mismatch, and the fault runs |
 | xschem | schematics and netlists, with the kit's symbols |
 | Magic | layout, with the kit's device generators |
+| tclsh | the tests of the layout planners in `layout/helpers.tcl` (Debian package tcl) |
 | netgen, KLayout | LVS and DRC inside `signoff` |
 | ngspice | operating points and testbenches |
 | Python 3.11 with numpy, scipy, sympy and pytest | the sizing tool, the operating-point runner and the tests (`requirements.txt`) |
@@ -47,7 +48,7 @@ The testbenches are drawn in xschem in the form that CACE reads, with `CACE{name
 | `probias/` | the sizing tool |
 | `data/` | device fits from `make fit` (generated, committed) |
 | `xschem/` | schematics, symbols and testbenches (`tb_*.sch`) |
-| `layout/` | Magic Tcl layout generators |
+| `layout/` | Magic Tcl layout generators: one script a cell with its device table and placement, and `helpers.tcl`, the library of drawing helpers, the common-centroid core pattern and the mirror planner that every cell script sources |
 | `sim/` | the bias frame of the pair that the plain decks include (`pair_frame.spice`), the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L with the tool's `probias/curves.py`), the testbench converter `cace_deck.py` and the design probes in `sim/probes/` with their runner `run.py` |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list, the snapshot of the locked pending list (`pending.locked`) and `sync_pending.py`, which adds the rows that are new on the locked list |
 | `doc/` | user guide and design review table |
