@@ -323,7 +323,7 @@ def run_one(device, length, width, corner, library, run_dir):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.txt").unlink(missing_ok=True)
     (folder / "sweep.spice").write_text(deck(device, length, width, corner, library))
-    spice.run(folder, "sweep.spice", name)
+    spice.run_ngspice(folder, "sweep.spice", label=name)
     gate, base, shifted = read_sweep(folder / "sweep.txt", device, float(corner["vdd"]), name)
     return extract(gate, base, shifted, device, length, width, corner)
 

@@ -9,6 +9,8 @@ from probias import ProbiasError
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ohmic_amp.limits.toml"
 CORNER_KEYS = ("name", "process", "temp", "vdd")
+PASSIVES = {None: "nom", "high": "high", "low": "low"}
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
 
 
 def model_library(environ=os.environ):
@@ -47,3 +49,34 @@ def load_corners(path=LIMITS):
             raise ProbiasError(f"corner {corner['name']} listed twice")
         names.add(corner["name"])
     return corners
+
+
+def find_corner(name, corners=None):
+    """Return the [[corner]] entry of one name, or fail on a name the table lacks."""
+    for corner in corners if corners is not None else load_corners():
+        if corner["name"] == name:
+            return corner
+    raise ProbiasError(f"unknown corner: {name}")
+
+
+def corner_lines(corner, environ=os.environ):
+    """Return the model, temperature and supply lines of one [[corner]], passives included."""
+    kit = model_library(environ).parent
+    process = corner["process"]
+    try:
+        res, cap = PASSIVES[corner.get("res")], PASSIVES[corner.get("cap")]
+    except KeyError:
+        raise ProbiasError(f"corner {corner['name']}: res and cap must be high, low or left out") from None
+    if (res == "nom") != (cap == "nom"):
+        raise ProbiasError(f"corner {corner['name']}: the kit skews res and cap only together")
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice", *(f"continuous/{name}.spice" for name in MODEL_FILES),
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    absent = [name for name in files if not (kit / name).is_file()]
+    if absent:
+        raise ProbiasError(f"corner {corner['name']}: not in the kit: {', '.join(absent)}")
+    switches = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
+    return [*(f".param {switch}" for switch in switches), *(f".include {kit / name}" for name in files),
+            f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]

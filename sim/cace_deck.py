@@ -5,6 +5,10 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from probias import ProbiasError as DeckError  # noqa: E402
+
 PLACEHOLDER = re.compile(r"CACE\{(\w+)(?:=([^}]*))?\}")
 # CACE's own placeholders: paths, names, the corner and what signoff supplies
 OWN = {"PDK_ROOT", "PDK", "DUT_path", "DUT_name", "simpath", "filename", "N", "corner",
@@ -12,10 +16,6 @@ OWN = {"PDK_ROOT", "PDK", "DUT_path", "DUT_name", "simpath", "filename", "N", "c
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpfa])?$", re.I)
 DROPPED = re.compile(r"^\s*(\.lib|\.include|\.inc|\.temp|\.option|\.options)\b", re.I)
 DATA_FILE = re.compile(r"^\s*(wrdata|wrs2p|write|echo|print)\b.*CACE\{simpath\}", re.I)
-
-
-class DeckError(Exception):
-    pass
 
 
 def convert(text, title):

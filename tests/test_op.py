@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 import op
-from probias import fit
+from probias import fit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "op"
@@ -112,35 +112,35 @@ def test_garbled_spice_number_fails():
 def test_replica_ratio_from_widths():
     text = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n"
             "XMR nd vcm vtop vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=2\n")
-    assert op.replica_ratio(text) == pytest.approx(8.0)
+    assert spice.replica_ratio_by_name(text) == pytest.approx(8.0)
 
 
 def test_replica_ratio_counts_length():
     text = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n"
             "XMR nd vcm vtop vtop sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 m=4\n")
-    assert op.replica_ratio(text) == pytest.approx(8.0)
+    assert spice.replica_ratio_by_name(text) == pytest.approx(8.0)
 
 
 def test_replica_ratio_reads_continuation_lines():
     text = (CASES / "continued.spice").read_text()
-    assert op.replica_ratio(text) == pytest.approx(8.0)
+    assert spice.replica_ratio_by_name(text) == pytest.approx(8.0)
 
 
 def test_continuation_before_any_card_fails():
     with pytest.raises(op.OpError):
-        op.device_widths("+ m=16\n")
+        spice.device_widths("+ m=16\n")
 
 
 def test_replica_ratio_without_replica_fails():
     with pytest.raises(op.OpError):
-        op.replica_ratio("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n")
+        spice.replica_ratio_by_name("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n")
 
 
 def test_replica_ratio_without_width_fails():
     text = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 nf=1 m=16\n"
             "XMR nd vcm vtop vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=2\n")
     with pytest.raises(op.OpError):
-        op.replica_ratio(text)
+        spice.replica_ratio_by_name(text)
 
 
 # ratio window and lowest common mode
@@ -284,7 +284,7 @@ def test_ngspice_not_found_fails(tmp_path, monkeypatch):
 
 def test_ngspice_timeout_fails(tmp_path, monkeypatch, stand_in_ngspice):
     stand_in_ngspice("sleep 30\n")
-    monkeypatch.setattr(op, "TIMEOUT_S", 1)
+    monkeypatch.setattr(spice, "TIMEOUT_S", 1)
     with pytest.raises(op.OpError, match="timed out after 1 s"):
         op.run_ngspice(tmp_path, "deck.spice", "run.log")
 
@@ -305,7 +305,7 @@ def typical(tmp_path_factory, simulation_netlist):
     print("op: schematic at tt_27_1v8", flush=True)
     points = op.run_corner(corner, simulation_netlist, out_dir)
     text = simulation_netlist.read_text()
-    return op.derive(points[300], op.replica_ratio(text)), op.device_widths(text), corner
+    return op.derive(points[300], spice.replica_ratio_by_name(text)), spice.device_widths(text), corner
 
 
 def thermal_voltage(corner):
@@ -410,7 +410,7 @@ def test_startup_current_matches_a_lone_device(simulation_netlist, tmp_path):
     assert set(nodes) == {"vbp", "vbn"}, stdout[-2000:]
 
     # bias one device of MS's size at those voltages
-    width, length = op.device_widths(simulation_netlist.read_text())["MS"]
+    width, length = spice.device_widths(simulation_netlist.read_text())["MS"]
     lone = tmp_path / "lone"
     lone.mkdir()
     (lone / "deck.spice").write_text(header.replace(f".include {simulation_netlist}", "") +

@@ -47,7 +47,7 @@ def test_expected_figures_are_read():
 
 @pytest.mark.parametrize("case, message", [
     ("empty_value.txt", "undershoot_ratio is not a number"),
-    ("missing_figure.txt", "printed no settle_mv"),
+    ("missing_figure.txt", "missing figures: settle_mv"),
     ("garbled_figure.txt", "undershoot_ratio is not a number"),
 ])
 def test_bad_figures_fail(case, message):

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 import op
+from probias import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rail"
@@ -32,22 +33,22 @@ def test_groups_take_either_drain_order():
 
 
 def test_sink_ratio_from_unit_counts():
-    assert rail.sink_ratio(devices("flat_cell.spice")) == pytest.approx(2.0)
+    assert spice.sink_ratio_by_group(devices("flat_cell.spice")) == pytest.approx(2.0)
 
 
 def test_dummies_and_other_mirrors_are_left_out():
-    names = {d["name"] for group in rail.GROUPS for d in rail.find_group(devices("flat_cell.spice"), group)}
+    names = {d["name"] for group in spice.GROUPS for d in rail.find_group(devices("flat_cell.spice"), group)}
     assert not names & {"x8", "x9", "x10", "x11", "x13", "x14", "x15"}
 
 
 def test_replica_ratio_from_unit_counts():
-    assert rail.replica_ratio(devices("flat_cell.spice")) == pytest.approx(2.0)
+    assert spice.replica_ratio_by_group(devices("flat_cell.spice")) == pytest.approx(2.0)
 
 
 def test_replica_ratio_from_multipliers():
     text = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1\n+ mult=16 m=16\n"
             "XMR nd vcm vtop vtop sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 mult=4 m=4\n")
-    assert rail.replica_ratio(rail.read_devices(text)) == pytest.approx(8.0)
+    assert spice.replica_ratio_by_group(rail.read_devices(text)) == pytest.approx(8.0)
 
 
 def test_split_nets_count_as_their_net():
@@ -88,7 +89,7 @@ def test_parse_good_output():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("cut_ratio.txt", "missing figures: ibsat_over_it"),
+    ("cut_ratio.txt", "ibsat_over_it is not a number"),
     ("missing_it.txt", "missing figures: i_t_na"),
     ("garbled_sink.txt", "not a number"),
     ("negative_replica.txt", "not positive"),
@@ -129,7 +130,7 @@ def typical(tmp_path_factory, simulation_netlist):
     header = folder / "header.spice"
     header.write_text("\n".join(op.corner_lines(op.find_corner("tt_27_1v8"))) + "\n")
     print(f"rail: schematic at tt_27_1v8, vcm {VCM} V", flush=True)
-    return rail.run(header, simulation_netlist, VCM, folder), op.device_widths(simulation_netlist.read_text())
+    return rail.run(header, simulation_netlist, VCM, folder), spice.device_widths(simulation_netlist.read_text())
 
 
 def test_ratio_follows_the_unit_counts(typical):
@@ -150,7 +151,7 @@ def operating_point(tmp_path_factory, simulation_netlist):
     folder = tmp_path_factory.mktemp("op")
     print(f"rail: operating-point runner at tt_27_1v8, vcm {VCM} V", flush=True)
     points = op.run_corner(op.find_corner("tt_27_1v8"), simulation_netlist, folder)
-    return op.derive(points[round(1000 * VCM)], op.replica_ratio(simulation_netlist.read_text()))
+    return op.derive(points[round(1000 * VCM)], spice.replica_ratio_by_name(simulation_netlist.read_text()))
 
 
 def test_ratio_agrees_with_the_operating_point_runner(typical, operating_point):

@@ -7,13 +7,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "sim"))
-sys.path.insert(0, str(ROOT / "sim" / "benches"))
-from op import (OpError as BenchError, PARAM_CARD, command_main, deck_parameters,  # noqa: E402
-                join_continuations, param_assignments, run_ngspice)
-from probias import ProbiasError  # noqa: E402
+from probias import ProbiasError as BenchError  # noqa: E402
 from probias.curves import transconductance, v5, zero_index  # noqa: E402
-from rail import current_vectors, find_group, read_devices, replica_ratio  # noqa: E402
+from probias.spice import (PARAM_CARD, command_main, current_vectors, deck_parameters, find_group,  # noqa: E402
+                           join_continuations, param_assignments, read_devices, replica_ratio_by_group,
+                           run_ngspice)
 
 DECK = ROOT / "build" / "benches" / "linrange.spice"
 SCHEMATIC_REPLICA = "@m.xdut.xmr.msky130_fd_pr__pfet_01v8[id]"
@@ -80,14 +78,11 @@ def drift(values):
 def measure(sweep):
     """Return the figures of one tail mode."""
     x, current = sweep["v-sweep"], sweep["i_out"]
-    try:
-        gm = transconductance(x, current)
-        start = zero_index(x)
-        if gm[start] <= 0:
-            raise BenchError("G_m(0) is not positive")
-        linear_range = v5(x, gm)
-    except ProbiasError as error:
-        raise BenchError(str(error)) from None
+    gm = transconductance(x, current)
+    start = zero_index(x)
+    if gm[start] <= 0:
+        raise BenchError("G_m(0) is not positive")
+    linear_range = v5(x, gm)
     return {
         "v5": linear_range,
         "half_swing": half_swing(current),
@@ -189,9 +184,9 @@ def run(header, netlist, folder, deck_path=DECK):
     for mode in MODES:
         (folder / f"linrange_{mode}.txt").unlink(missing_ok=True)
     (folder / "linrange.spice").write_text(build_deck(header, netlist, devices, deck_path.read_text()))
-    run_ngspice(folder, "linrange.spice", "linrange.log", "linrange: ")
+    run_ngspice(folder, "linrange.spice", "linrange.log", "linrange")
     ohmic, saturated = (measure(read_sweep(folder / f"linrange_{mode}.txt")) for mode in MODES)
-    return figures(ohmic, saturated, replica_ratio(devices))
+    return figures(ohmic, saturated, replica_ratio_by_group(devices))
 
 
 def main():

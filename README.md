@@ -45,7 +45,7 @@ The testbenches are drawn in xschem in the form that CACE reads, with `CACE{name
 
 | Folder | Contents |
 |---|---|
-| `probias/` | the sizing tool |
+| `probias/` | the sizing tool; its `spice.py` holds the ngspice runner, the netlist and `.param` readers and the bench command that `sim/` shares, and `kit.py` the corners and the kit's model lines |
 | `data/` | device fits from `make fit` (generated, committed) |
 | `xschem/` | schematics, symbols and testbenches (`tb_*.sch`) |
 | `layout/` | Magic Tcl layout generators: one script a cell with its device table and placement, and `helpers.tcl`, the library of drawing helpers, the common-centroid core pattern and the mirror planner that every cell script sources |
