@@ -213,6 +213,31 @@ The nFET mirror is four rows of 2/8 µm fingers. The reference diode MN0 sits at
 
 In the `signoff run` of 2026-12-24 the layout had no DRC violation, LVS matched 19 devices and 8 ports, and the extraction found 2667 fF of wiring capacitance.
 
+### Drawing other sizes
+
+`layout/ohmic_pair.tcl` holds the cell's device table and its placement. The drawing helpers, the core pattern and the mirror planner are in `layout/helpers.tcl`, which every cell script sources. The planners need no Magic, so `make test` runs them in `tclsh`.
+
+When you change a unit count in the table, change the same `mult` in the schematic. The generator then draws the new count exactly, or it stops with an error before it writes a GDS.
+
+| Devices | How the count is drawn | The generator stops when |
+|---|---|---|
+| M1, M2, MT, MD, MR | a quarter of each device's units on each side of both core rows | a count is not a multiple of 4, M1 and M2 differ, or the unit sizes differ |
+| MN0, MNB | pairs on a shared drain, at most six pairs a row; MN0's pairs at the middle of the upper rows, taken from the mirror's middle outwards, and MNB in the rest | the mirror devices differ in size |
+| MNF | rows of its own at the bottom, because its drain `nd` shares a track height with `iref` | |
+| MNP | the left end of the last row | it has more than 12 units, or its `np` track would run into the `nd` track (11 units do) |
+
+An odd count leaves one finger at a row end, with a separate dummy beyond it: MNB's on the first row's left, MNF's on the last row's right, and MN0's on the free end nearest the middle. A bottom row with fewer than two pairs takes pairs of MNB, so that its gate bus reaches an `iref` trunk. Where the mirror ends above the capacitor, the outer ring runs under the capacitor instead. The generator also stops on a mirror row that does not fit 1 µm inside the p-taps (at W = 2 µm, L = 11 µm is drawn and L = 11.1 µm is refused) and on a gate bus that reaches no `iref` trunk.
+
+Three copies of the cell, each with one count changed in both the table and the schematic, went through `make all` and a whole `signoff run` on 2026-12-24. Each passed DRC, LVS and the extraction. MNB sets the sinks' current, so the first two copies missed the ratio rows, as they should. The MN0 copy met them, and the spec rows that it failed are the rows of parts not built yet, as on the drawn cell.
+
+| Count changed | Mirror rows | Cell size | DRC, LVS, PEX | Bias ratio (sinks), 26 points | Start-up time, 13 corners |
+|---|---|---|---|---|---|
+| MNB 16 in place of 33 | 3 | 174.7 µm × 95.2 µm | passed | 1.918 to 2.015 | 24.4 to 84.8 µs |
+| MNB 41 in place of 33 | 5 | 174.7 µm × 100.0 µm | passed | 4.858 to 5.146 | 21.9 to 86.3 µs |
+| MN0 8 in place of 4 | 5 | 174.7 µm × 100.0 µm | passed | 3.925 to 4.161 | 34.2 to 185.7 µs |
+
+The fault runs of these copies judge nothing about the copies themselves. With MNB changed, the ratio rows failed without the fault too. With MN0 changed, the `no_startup` patch did not apply, because MN0's line is part of its context.
+
 ### Wire resistance
 
 `signoff run` simulates the extraction with capacitance only. Its RC extraction of this cell holds 40,300 resistors, 33,835 of them on `vss` and 4,927 on `vtop`. One operating point of the rail bench then takes 18 s in place of a fraction of a second, and a linrange sweep did not finish within the bench's 300 s, so the whole run would not fit the 30-minute budget of CI. The row `plan:pex:rc` stays open for this.
