@@ -5,6 +5,12 @@
 
 # Device table
 
+proc check_units {name units} {
+    if {![string is integer -strict $units] || $units < 1} {
+        error "$name: units must be a whole number of at least 1, not $units"
+    }
+}
+
 # Read a table of {name type W L units drain gate source bulk} rows into ::dev
 proc load_device_table {table} {
     global dev
@@ -20,9 +26,7 @@ proc load_device_table {table} {
         if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0} {
             error "$name: W and L must be positive numbers, not $w and $l"
         }
-        if {![string is integer -strict $units] || $units < 1} {
-            error "$name: units must be a whole number of at least 1, not $units"
-        }
+        check_units $name $units
         if {[dict exists $dev $name]} {
             error "$name: in the device table twice"
         }
@@ -60,9 +64,7 @@ proc core_pattern {counts pair {dummy DUMMY}} {
     set half_counts [dict create]
     set half_total 0
     dict for {name units} $counts {
-        if {![string is integer -strict $units] || $units < 1} {
-            error "$name: units must be a whole number of at least 1, not $units"
-        }
+        check_units $name $units
         if {$units % 4 != 0} {
             error "$name: core unit count must be a multiple of 4, not $units"
         }
@@ -127,9 +129,7 @@ proc mirror_plan {roles per_row} {
             error "mirror plan: no $role device"
         }
         lassign [dict get $roles $role] name($role) units
-        if {![string is integer -strict $units] || $units < 1} {
-            error "$name($role): units must be a whole number of at least 1, not $units"
-        }
+        check_units $name($role) $units
         set pairs($role) [expr {$units / 2}]
         set single($role) [expr {$units % 2}]
     }
