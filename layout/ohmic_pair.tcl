@@ -57,7 +57,6 @@ set sd [dict get $unit sd]
 set channel_half 1.995
 set yt0 [expr {-($channel_half + 0.32 + 0.115)}]
 set yb0 [expr {$yt0 - $core_w}]
-set x_first [expr {-($columns - 1) / 2.0 * $pitch}]
 
 # Gate tracks in the centre channel
 set gate_track0 [dict create inp -1.4 vb -0.6 vcm 0 inn 1.4]
@@ -77,8 +76,8 @@ foreach net $sd_nets {
 
 # Core units and their vias
 puts "ohmic_pair: placing core units"
-draw_core_array [list $row0 $row1] $unit $pitch $yt0 [list $track0 $track1] \
-        [list $gate_track0 $gate_track1]
+set x_first [draw_core_array [list $row0 $row1] $unit $pitch $yt0 [list $track0 $track1] \
+        [list $gate_track0 $gate_track1]]
 
 # Core tracks
 set track_x2 [expr {-$x_first + $sd + 0.3}]
