@@ -76,11 +76,12 @@ With MX at 8/1 µm, `vbn` and with it `nd` sit about 0.1 V lower, which gives MC
 
 ### Tail ratio
 
-The sinks' ratio counts MNB's current, so it cannot see MT. A tail drawn larger or smaller than MD leaves it unchanged. The linrange bench therefore also measures I_b,sat/I_t where the analysis defines it. I_b,sat is the tail's own saturated current, taken as half the output swing of the saturated mode (`ibsat_na`), and I_t is k times MR's current in the same run, at ΔV_in = 0 (`tail_ratio`). At ±0.4 V the saturated pair is switched to within 0.2 % (tanh of x is 0.9986 at 85 °C for κ = 0.56), so the figure reads that much low. Two project rows hold it on the extracted cell at V_CM of 0.15 V and 0.4 V.
+The sinks' ratio counts MNB's current, so it cannot see MT. A tail drawn larger or smaller than MD leaves it unchanged. The linrange bench therefore also measures I_b,sat/I_t where the analysis defines it. I_b,sat is the tail's own saturated current, taken as half the output swing of the saturated mode (`ibsat_na`), and I_t is k times MR's current in the same run, at ΔV_in = 0 (`tail_ratio`). At ±0.4 V the saturated pair is switched to within 0.2 % (tanh of x is 0.9986 at 85 °C for κ = 0.56), so the figure reads that much low. Project rows hold it on the extracted cell at V_CM of 0.15 V (`tail_ratio`, in the runs of the specification's `v5_ratio`) and 0.4 V (`tail_ratio_high_cm`).
 
 | Row | Limit | Result, `signoff run` of 2026-12-24 | Where |
 |---|---|---|---|
-| `tail_ratio` | 3.8 to 4.2, all 13 corners | 3.828 to 4.079 | ss −40 °C 1.5 V at 0.15 V, ff 85 °C 1.5 V at 0.4 V |
+| `tail_ratio` | 3.8 to 4.2, all 13 corners, V_CM 0.15 V | 3.828 to 3.947 | ss −40 °C 1.5 V |
+| `tail_ratio_high_cm` | 3.8 to 4.2, all 13 corners, V_CM 0.4 V | 3.969 to 4.079 | ff 85 °C 1.5 V |
 | `tail_ratio_spread` | sigma/mean at most 0.02, 40 mismatch samples | 0.0132 (0.15 V), 0.0133 (0.4 V) | ss −40 °C 1.5 V |
 
 The tail ratio is 1.6 % (85 °C) to 2.5 % (−40 °C) below the sinks' ratio at every corner, as the table shows (same run). When the pair has switched, MT keeps only a few hundred millivolts of V_SD, while MD, a diode, keeps a whole V_SG. MT then carries less than MD at the same gate voltage, through channel-length modulation and drain-induced barrier lowering at L = 2 µm. With the pair switched at tt 27 °C on the schematic, MT has 0.224 V of V_SD against MD's 0.806 V, and carries 0.9808 of MD's current. `make test` compares that current ratio with the tail ratio over the sinks' ratio (3.903 against 3.980) within 0.003. It also holds I_t within 0.2 % of the rail bench's figure, and I_b,sat and the ratio within 5 % of the sinks' figures.
@@ -278,7 +279,9 @@ A sweep file with a missing, cut, garbled or non-finite line, a sweep that does 
 
 ### Results
 
-Three rows use the bench on the extracted cell at all 13 corners: the specification's `v5_ratio` (at least 3) at the bench's own common mode, the floor of 0.15 V (DR3), and the project rows `v5_ratio_high_cm` (at least 3, V_CM = 0.4 V) and `replica_drift` (at most 2 %, both common modes). All three were met in the `signoff run` of 2026-12-24, with the figures below. The rows `tail_ratio` and `tail_ratio_spread` read the same runs (see Tail ratio).
+Four rows use the bench on the extracted cell at all 13 corners: the specification's `v5_ratio` (at least 3) at the bench's own common mode, the floor of 0.15 V (DR3), and the project rows `v5_ratio_high_cm` (at least 3, V_CM = 0.4 V), `replica_drift` (at most 2 %, 0.15 V) and `replica_drift_high_cm` (at most 2 %, 0.4 V). All were met in the `signoff run` of 2026-12-24, with the figures below. The rows `tail_ratio` and `tail_ratio_high_cm` read the same runs, and `tail_ratio_spread` runs its own mismatch samples (see Tail ratio).
+
+A row of this bench without `at` runs at the deck's own common mode, 0.15 V, and shares its runs with `v5_ratio`. A row written with `at = {vcm = [0.15]}` would simulate every corner a second time, so the rows at the floor leave `at` out, and `tests/test_config.py` fails on a linrange row that writes out the deck's default.
 
 | Corner | Ratio, V_CM 0.15 V | V_5% ohmic (mV) | V_5% saturated (mV) | G_m(0)/G_m,max ohmic | Ratio, V_CM 0.4 V | V_5% ohmic (mV) | V_5% saturated (mV) | G_m(0)/G_m,max ohmic |
 |---|---|---|---|---|---|---|---|---|
