@@ -152,7 +152,7 @@ def follower_run(tmp_path_factory, simulation_netlist):
 
 
 def test_follower_keeps_the_figures_in_the_guide(follower_run):
-    # doc/ohmic_pair.md and the review table quote 9.7 mV and 0.74
+    # doc/ohmic_pair.md quotes 9.7 mV and 0.74
     values, _ = follower_run
     assert values["mr_vsd_mv"] == pytest.approx(9.7, abs=0.5)
     assert values["tail_share"] == pytest.approx(0.74, abs=0.01)

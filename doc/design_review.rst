@@ -1,0 +1,178 @@
+Design review table
+===================
+
+Each finding of the Design review of the plan, DR1 to DR32, has one row here with its fix and the test or run that gives its state. You find the figures behind each state in the user guides of ``ohmic_pair`` and ``probias``, under the sections that the rows name.
+
+A finding's severity is high when a binding row or the block fails, medium when a margin, a check or a corner is lost, and low when only a report or a figure's accuracy suffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR1
+     - With a fixed current feeding ``vtop``, the rail falls as the tail current rises, so the V_5% ratio drops to about 2.1 and the fault ``tail_width_x4`` would not be caught.
+     - high
+     - The replica MR drives the rail through the folded follower MC to MV, and the sinks are fixed mirror currents (see Rail driver in the user guide of ``ohmic_pair``).
+     - The project row ``replica_drift`` (at most 2 %) on the extracted cell at all 13 corners and both common modes was met in the ``signoff run`` of 2026-12-24. ``tests/test_theory.py`` solves the fixed rail in closed form and requires a ratio of 2.0 to 2.3, met in ``make test``.
+   * - DR2
+     - With ``vcm`` tied to ``inp`` inside the amplifier, a large open-loop input moves I_b,sat/I_t out of its window of 3 to 5.15.
+     - low
+     - V_5% is a figure of the cell with ``vcm`` at the true common mode. The amplifier keeps the tie, which moves the ratio by less than 2 % in closed-loop use, and the datasheet is to state the limitation.
+     - Open: the amplifier, its operating-point study (I_b,sat/I_t at ΔV_in of ±1 mV) and the datasheet are not built.
+   * - DR3
+     - With MD sized like MR, ``vb`` sits too far below V_CM, so at the lowest common mode the 4·I_t sink leaves saturation and the ratio falls below 3.
+     - high
+     - MT and MD are twice the W/L of MR, which puts ``vb`` about 27 mV under V_CM, and the pin table states a floor of 150 mV (see Ports and Hand calculation in the user guide of ``ohmic_pair``).
+     - The specification's row ``v5_ratio`` at the linrange testbench's floor of 0.15 V at all 13 corners was met in the ``signoff run`` of 2026-12-24. ``make op`` reports the lowest common mode at every corner.
+   * - DR4
+     - A pair current sized at 27 °C leaves too little G_m1 at 85 °C, so the UGB falls under the specification's 100 kHz at the hot corners.
+     - high
+     - The pair current is to be sized at 85 °C with the lowest fitted κ and high capacitance, C_c is the sum of all Miller capacitors, and UGB and phase margin run at all 13 corners.
+     - Open: the amplifier, its loop testbench and the sizing step of ``probias`` are not built.
+   * - DR5
+     - An output device sized for full-rail gate drive delivers far less at ss −40 °C 1.5 V, where the active gate stops short of the far rail, so the output settles away from the rail.
+     - high
+     - Each output device is to be sized at the gate voltage that the summing stage reaches, recorded in the design database. DR27 revises that voltage.
+     - Open: the amplifier and its swing testbench, which prints both gate voltages, are not built.
+   * - DR6
+     - The slope of ln I_D against V_G is κ/U_T, not κ, and a hand check against g_m/I_D would pass on that wrong value.
+     - medium
+     - ``probias fit`` takes U_T from a lift of the source against a fixed bulk and κ as U_T times the gate slope, and fails on a κ outside 0 to 1 (see fit in the user guide of ``probias``).
+     - ``tests/test_fit.py`` checks U_T against kT/q, κ between 0.6 and 0.85 in every row of the fits and κ_eff against U_T·g_m/I_D of ngspice's operating point, met in ``make test`` on the fits of the ``probias fit`` run of 2026-12-24.
+   * - DR7
+     - Decks made by turning every CACE placeholder into a parameter, ``CACE{simpath}`` and ``CACE{N}`` among them, fail in ngspice or write files that ``signoff`` never reads.
+     - medium
+     - The testbench converter turns only placeholders with a numeric default into parameters, drops CACE's own lines and fails on any other CACE text, and the bench prints ``name = number``.
+     - ``tests/test_cace_deck.py`` checks each drop and each refusal, met in ``make test``, and the converted linrange deck ran with ``signoff sim`` at tt 27 °C 1.8 V (see Checks under Linear range in the user guide of ``ohmic_pair``). Open for the amplifier's testbenches, which are not built.
+   * - DR8
+     - V_5% moves 1.85 % per 1 % of I_b,sat/I_t near 4, so a ratio inside the window of 3 to 5.15 can already miss the specification's 15 % prediction limit.
+     - high
+     - The cell holds I_b,sat/I_t within ±5 % of 4, with MNB at 33 units against MR's 8u and one unit count for MT and MD (see Tail ratio in the user guide of ``ohmic_pair``).
+     - The project row ``tail_ratio`` (3.8 to 4.2) at all 13 corners and both common modes was met in the ``signoff run`` of 2026-12-24, where the fault ``tail_units_x125`` failed it. Open: the prediction rows, because ``probias predict`` is not built.
+   * - DR9
+     - An item wildcard such as ``ohmic_amp:spec:*`` in the pending list covers every row of its check, so a met row that is missed later gives ``SIGNOFF OPEN`` and a green CI.
+     - medium
+     - The project's pending list holds one row for each failing item and no item wildcard, and each row is dropped in the commit that meets it.
+     - Met in the current pending list, which holds one row for each failing item of ``ohmic_amp`` and no item wildcard. ``signoff run`` fails a missed item that has no row.
+   * - DR10
+     - The plan put the end of the ratio window at I_b,sat/I_t = 5.3, but V_5% collapses between 5.15 and 5.2.
+     - medium
+     - ``probias theory`` computes the edge in closed form at I_b,sat/I_t = 5.152, and the window is 3 to 5.15 (see theory in the user guide of ``probias``).
+     - ``tests/test_theory.py`` requires a V_5% ratio above 3 at 5.15 and zero at 5.2, met in ``make test``.
+   * - DR11
+     - Raising ``vcm`` by 150 mV for the saturated reference lifts ``vtop`` with it, which leaves the rail driver about 0.1 V at ss −40 °C 1.5 V.
+     - medium
+     - The saturated mode lowers both inputs by 150 mV and keeps ``vcm`` (see Linear range in the user guide of ``ohmic_pair``).
+     - The linrange testbench prints ``vtop`` in both modes, and the two agreed at all 13 corners in the ``signoff run`` of 2026-12-24. ``tests/test_linrange.py`` holds them within 2 mV at tt on the schematic, met in ``make test``.
+   * - DR12
+     - V_5% of the saturated pair is about 25 mV, so reading it off a 2 mV grid moves the ratio by up to 8 %.
+     - low
+     - The 95 % crossing is interpolated between the two grid points around it.
+     - ``tests/test_linrange.py`` requires V_5% of a tanh on a 4 mV grid within 1 % of the closed form, met in ``make test``.
+   * - DR13
+     - A κ fitted in weak inversion predicts the saturated V_5% about 40 % low at the pair's moderate-inversion density, against the specification's 15 % prediction limit.
+     - high
+     - ``probias fit`` fits a model per device and corner that gives κ_eff at any density, and ``predict`` is to solve the pair with device tables (DR19).
+     - ``tests/test_fit.py`` compares κ_eff with U_T·g_m/I_D of ngspice's operating point at 0.003, 0.5 and 20 nA per square within 4 %, met in ``make test``. Open: the prediction rows, because ``probias predict`` is not built.
+   * - DR14
+     - A class-AB bias stack with an ideal sink needs its pFET control gate below ground at ss −40 °C 1.5 V, and short pFETs that fit leak enough to spread the output quiescent current far past the specification's 12 µA.
+     - high
+     - Class-AB pFETs are to be at L of 0.25 µm or more, with a transistor sink that lets the pFET bias stack starve at that corner while the nFET side keeps class-AB control.
+     - Open: the amplifier, its iq, swing and mc testbenches and its operating-point study are not built.
+   * - DR15
+     - At ff 85 °C 1.8 V the plain flipped follower lifts MR's drain to within 10 mV of ``vtop``, so MR leaves saturation and the ohmic mode is lost.
+     - high
+     - MR's drain folds into the nFET common-gate stage MC, whose drain drives MV (see Rail driver and Rail loop in the user guide of ``ohmic_pair``).
+     - The project rows ``rail_headroom`` (MR's V_SD at least 100 mV) and ``rail_tail_share`` (at most 0.45) at all 13 corners and both common modes were met in the ``signoff run`` of 2026-12-24, and on the RC extraction in the ``make rc`` run of the same day.
+   * - DR16
+     - The self-biased loop that makes ``vbp`` and ``vbn`` can power up in its zero-current state, with ``vtop`` at VDD and the tail saturated, until MK's leakage frees it, up to 10 ms later.
+     - high
+     - The start-up device MS lifts ``vbn`` while the loop is off and carries almost nothing once it runs (see Start-up in the user guide of ``ohmic_pair``).
+     - The project row ``startup_time`` (at most 200 µs after a 10 µs supply ramp) at all 13 corners was met in the ``signoff run`` of 2026-12-24. The fault ``no_startup`` failed it in the ``signoff run`` of 2026-12-23.
+   * - DR17
+     - MR's current was the difference of two single-unit mirrors, so mismatch spread I_b,sat/I_t about as wide as its whole ±5 % window.
+     - medium
+     - MNF is nine units and MPL subtracts one of them, so MR carries 8u (see Replica matching in the user guide of ``ohmic_pair``).
+     - The project rows ``bias_ratio_spread`` and ``tail_ratio_spread`` (sigma/mean at most 0.02 over 40 mismatch samples at ss −40 °C 1.5 V, both common modes) were met in the ``signoff run`` of 2026-12-24.
+   * - DR18
+     - At −40 °C the pair sits in moderate inversion, where V_5% collapses once I_b,sat/I_t passes about 4.1 to 4.2, just above the design ratio, so mismatch samples lose their linear range.
+     - high
+     - None yet, and the cell stands just above the collapse at −40 °C without mismatch (see Results under Linear range in the user guide of ``ohmic_pair``). The planned fix lowers the pair's current density until the edge lies 4 σ of the ratio's mismatch above the design ratio.
+     - Open: the project row on the linrange testbench that 38 of 40 mismatch samples keep a V_5% ratio of 3 or more at ss −40 °C 1.5 V and 1.8 V is not built.
+   * - DR19
+     - A three-parameter EKV fit gives κ_eff 14 % high at the pair's density at ss −40 °C, so a prediction built on it cannot place the cold flatness edge.
+     - high
+     - ``probias fit`` fits a five-parameter model (see fit in the user guide of ``probias``), and ``predict`` is to solve the pair with device tables at the cell's node voltages.
+     - ``tests/test_fit.py`` holds κ_eff of the five-parameter fit within 4 % of ngspice as for DR13, met in ``make test``. Open: the device tables, ``probias predict`` and its table-model test are not built.
+   * - DR20
+     - The drawn ``ohmic_pair`` takes 82 % of the specification's 20,000 µm² before C_c is added and before any widening for DR18.
+     - medium
+     - The plan carries an area budget, meets DR18 by lowering I_t before the pair is widened, and lets MIM capacitors sit over devices.
+     - Open: the amplifier's layout, which the area row measures, is not built.
+   * - DR21
+     - Fold devices in weak inversion have five to seven times the g_m of the input pair, which gives an offset σ of about 20 mV against the specification's 3 mV.
+     - medium
+     - The fold devices are to run in strong inversion (overdrive about 0.25 V, L of 10 µm to 20 µm), with their V_DS headroom checked at ss −40 °C 1.5 V.
+     - Open: the amplifier, its offset testbench and its operating-point study are not built.
+   * - DR22
+     - With C_c from ``out`` to the output gates the supply reaches the output with a gain near 1 above the dominant pole, so PSRR at 1 kHz falls short of the specification's 60 dB.
+     - medium
+     - Cascode Miller compensation into the summing stage, with less than about 0.7 pF on each output gate. DR25 narrows the return to the nFET cascode's source.
+     - Open: the amplifier and its psrr testbench are not built.
+   * - DR23
+     - An inverting gain of −1 around a V_ref of 0.4 V or less centres the output near V_ref, so a 1 Vpp output clips at ground.
+     - medium
+     - The output is to centre at VDD/2 through the fixture source of DR28.
+     - Open: the amplifier and its thd testbench, which prints the output's mean, are not built.
+   * - DR24
+     - The rows as first planned need about 540 runs per ``signoff run``, far over the budget of CI.
+     - medium
+     - Rows of one testbench share runs, the mismatch deck prints both common modes at once, and each amplifier deck is timed at tt before its row is added.
+     - Open: the amplifier's decks, each to be timed before its row is added, are not built.
+   * - DR25
+     - A Miller capacitor returned into the pFET cascode lands on a node that follows ``vdd``, so PSRR at 1 kHz stays near 49 dB.
+     - medium
+     - Both capacitors return into the ground-referenced source of the nFET cascode.
+     - Open: the amplifier, its psrr testbench and ``make mc`` are not built.
+   * - DR26
+     - The two-diode pFET bias stack starves at every corner, and at ss −40 °C 1.5 V the output quiescent current collapses and Miller capacitors to the output gates leave 27.3° of phase margin.
+     - high
+     - A floating control whose bias keeps both sides alive at every corner, or the return into the nFET cascode's source with the collapse shown and bounded.
+     - Open: the amplifier, its loop and thd testbenches and its operating-point study are not built.
+   * - DR27
+     - The active output gate reaches within about 0.1 V of the far rail, so a device sized for the swing is far narrower than the one the design needs, and a fault that narrows it somewhat would not fail the swing row.
+     - medium
+     - The tool records W_min, the width that delivers the swing current at the reached gate voltage, and the fault ``narrow_output`` sets the pFET output device to W_min/2.
+     - Open: the amplifier, the sizing step and the fault ``narrow_output``, which must fail ``swing_high``, are not built.
+   * - DR28
+     - With the source's DC level at 2·V_ref − VDD/2, DC flows through both resistors at rest and the output current never reverses, so the bench measures a class-A stage.
+     - medium
+     - The source sits at V_ref, and a fixture source of VDD/2 − V_ref in series with the feedback resistor centres the output with no DC in either resistor.
+     - Open: the thd testbench, which prints the output's mean and the resistor currents at rest, is not built.
+   * - DR29
+     - Three amplifier instances in one mc deck draw three mismatch samples, so a sample can pass although no single amplifier meets every row.
+     - medium
+     - One amplifier instance per deck, switched between states with ``alterparam`` and ``reset``, which keep a run's mismatch.
+     - Open: the mc testbench and the check that its netlist holds one instance of ``ohmic_amp`` are not built.
+   * - DR30
+     - The locked mc row passes ``gap_max`` in volts while the swing figures print in millivolts, and a test that checks only a failing sample past each limit accepts a deck that always fails.
+     - medium
+     - Each figure is compared in its own unit, and the tests put a sample just inside and just past each of the five limits.
+     - Open: the mc testbench and its tests are not built.
+   * - DR31
+     - Crossover distortion spreads over high odd harmonics that the loop suppresses little, so THD summed to the fifth harmonic reads about 12 dB low.
+     - medium
+     - THD sums every harmonic up to 100 kHz, with a time step fine enough for it.
+     - Open: the thd testbench and its stand-in with a planted dead band are not built.
+   * - DR32
+     - The psrr row runs without mismatch, so samples that fall below the specification's 60 dB would pass unseen.
+     - medium
+     - The mc deck also prints PSRR from the same run, and ``make mc`` reports its spread.
+     - Open: the mc testbench and ``make mc`` are not built.
+
+``make test`` reads this table with ``probias.review`` and fails on a missing, repeated or extra ID, an empty cell or an unknown severity.

@@ -34,7 +34,7 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | tclsh | the tests of the layout planners in `layout/helpers.tcl` (Debian package tcl) |
 | netgen, KLayout | LVS and DRC inside `signoff` |
 | ngspice | operating points and testbenches |
-| Python 3.11 with numpy, scipy, sympy and pytest | the sizing tool, the operating-point runner and the tests (`requirements.txt`) |
+| Python 3.11 with numpy, scipy, sympy, docutils and pytest | the sizing tool, the operating-point runner, the review table reader and the tests (`requirements.txt`) |
 | SKY130A under `$PDK_ROOT` | models, symbols and technology files |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists every figure not yet met and every part of the plan not yet built. CI prints that list.
@@ -51,5 +51,5 @@ The testbenches are drawn in xschem in the form that CACE reads, with `CACE{name
 | `layout/` | Magic Tcl layout generators: one script a cell with its device table and placement, and `helpers.tcl`, the library of drawing helpers, the common-centroid core pattern and the mirror planner that every cell script sources |
 | `sim/` | the bias frame of the pair that the plain decks include (`pair_frame.spice`), the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L with the tool's `probias/curves.py`), the testbench converter `cace_deck.py` and the design probes in `sim/probes/` with their runner `run.py` |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list, the snapshot of the locked pending list (`pending.locked`) and `sync_pending.py`, which adds the rows that are new on the locked list |
-| `doc/` | user guide and design review table |
+| `doc/` | user guides and the design review table, [doc/design_review.rst](doc/design_review.rst) |
 | `tests/` | tests; own inputs in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
