@@ -17,19 +17,18 @@ WARNING_LEVEL = 2
 
 def parse(text, source):
     """Return the doctree of reStructuredText and the system messages of warning level or above."""
-    # Keep docutils quiet and away from docutils.conf, and collect every warning for the caller.
-    stream = io.StringIO()
-    settings = {"report_level": WARNING_LEVEL, "halt_level": 5, "warning_stream": stream,
+    # Keep docutils' report off stderr and read no docutils.conf; the messages are taken from the tree.
+    settings = {"report_level": WARNING_LEVEL, "halt_level": 5, "warning_stream": io.StringIO(),
                 "_disable_config": True, "file_insertion_enabled": False, "raw_enabled": False}
     try:
         tree = publish_doctree(text, source_path=str(source), settings_overrides=settings)
     except Exception as error:
         raise ProbiasError(f"{source}: garbled, docutils stopped: {error}") from error
-    messages = [message.astext() for message in tree.findall(nodes.system_message)
-                if message["level"] >= WARNING_LEVEL]
-    printed = stream.getvalue().strip()
-    if printed and not messages:
-        messages = [printed]
+
+    # Take the transforms' messages as well, because an unknown link target is reported only there.
+    found = list(tree.findall(nodes.system_message))
+    found += [message for message in tree.transform_messages if all(message is not other for other in found)]
+    messages = [message.astext() for message in found if message["level"] >= WARNING_LEVEL]
     return tree, messages
 
 

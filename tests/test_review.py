@@ -77,9 +77,11 @@ def test_short_valid_case_passes(name):
 @pytest.mark.parametrize("name, last, message", [
     ("garbled.rst", 3, "Error parsing content block for the \"list-table\" directive"),
     ("warning.rst", 3, "(WARNING/2) Inline literal start-string without end-string"),
+    ("unknown_target.rst", 3, "(ERROR/3) Unknown target name: \"target\""),
     ("no_table.rst", 3, "garbled, 0 tables where one is expected"),
     ("two_tables.rst", 3, "garbled, 2 tables where one is expected"),
     ("header.rst", 3, "the header is ID | Finding | Severity"),
+    ("header_order.rst", 3, "the header is ID | Severity | Failing case"),
     ("no_header.rst", 3, "the table needs exactly one header row"),
     ("span.rst", 3, "row 2 has 4 cells, not 5"),
     ("empty_cell.rst", 3, "DR2 has an empty cell in the column Fix or reason for none"),
