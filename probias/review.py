@@ -17,7 +17,7 @@ WARNING_LEVEL = 2
 
 def parse(text, source):
     """Return the doctree of reStructuredText and the system messages of warning level or above."""
-    # Keep docutils' report off stderr and read no docutils.conf; the messages are taken from the tree.
+    # Keep docutils' report off stderr and read no docutils.conf, because the messages are taken from the tree.
     settings = {"report_level": WARNING_LEVEL, "halt_level": 5, "warning_stream": io.StringIO(),
                 "_disable_config": True, "file_insertion_enabled": False, "raw_enabled": False}
     try:
