@@ -18,7 +18,7 @@ A finding's severity is high when a binding row or the block fails, medium when 
      - With a fixed current feeding ``vtop``, the rail falls as the tail current rises, so the V_5% ratio drops to about 2.1 and the fault ``tail_width_x4`` would not be caught.
      - high
      - The replica MR drives the rail through the folded follower MC to MV, and the sinks are fixed mirror currents (see Rail driver in the user guide of ``ohmic_pair``).
-     - The project row ``replica_drift`` (at most 2 %) on the extracted cell at all 13 corners and both common modes was met in the ``signoff run`` of 2026-12-24. ``tests/test_theory.py`` solves the fixed rail in closed form and requires a ratio of 2.0 to 2.3, met in ``make test``.
+     - The project rows ``replica_drift`` and ``replica_drift_high_cm`` (at most 2 %) on the extracted cell at all 13 corners and both common modes were met in the ``signoff run`` of 2026-12-24. ``tests/test_theory.py`` solves the fixed rail in closed form and requires a ratio of 2.0 to 2.3, met in ``make test``.
    * - DR2
      - With ``vcm`` tied to ``inp`` inside the amplifier, a large open-loop input moves I_b,sat/I_t out of its window of 3 to 5.15.
      - low
@@ -53,7 +53,7 @@ A finding's severity is high when a binding row or the block fails, medium when 
      - V_5% moves 1.85 % per 1 % of I_b,sat/I_t near 4, so a ratio inside the window of 3 to 5.15 can already miss the specification's 15 % prediction limit.
      - high
      - The cell holds I_b,sat/I_t within ±5 % of 4, with MNB at 33 units against MR's 8u and one unit count for MT and MD (see Tail ratio in the user guide of ``ohmic_pair``).
-     - The project row ``tail_ratio`` (3.8 to 4.2) at all 13 corners and both common modes was met in the ``signoff run`` of 2026-12-24, where the fault ``tail_units_x125`` failed it. Open: the prediction rows, because ``probias predict`` is not built.
+     - The project rows ``tail_ratio`` and ``tail_ratio_high_cm`` (3.8 to 4.2) at all 13 corners and both common modes were met in the ``signoff run`` of 2026-12-24, where the fault ``tail_units_x125`` failed ``tail_ratio``. Open: the prediction rows, because ``probias predict`` is not built.
    * - DR9
      - An item wildcard such as ``ohmic_amp:spec:*`` in the pending list covers every row of its check, so a met row that is missed later gives ``SIGNOFF OPEN`` and a green CI.
      - medium
@@ -93,7 +93,7 @@ A finding's severity is high when a binding row or the block fails, medium when 
      - The self-biased loop that makes ``vbp`` and ``vbn`` can power up in its zero-current state, with ``vtop`` at VDD and the tail saturated, until MK's leakage frees it, up to 10 ms later.
      - high
      - The start-up device MS lifts ``vbn`` while the loop is off and carries almost nothing once it runs (see Start-up in the user guide of ``ohmic_pair``).
-     - The project row ``startup_time`` (at most 200 µs after a 10 µs supply ramp) at all 13 corners was met in the ``signoff run`` of 2026-12-24. The fault ``no_startup`` failed it in the ``signoff run`` of 2026-12-23.
+     - The project row ``startup_time`` (at most 200 µs after a 10 µs supply ramp) at all 13 corners was met in the ``signoff run`` of 2026-12-24. The fault ``no_startup`` failed it in the same run.
    * - DR17
      - MR's current was the difference of two single-unit mirrors, so mismatch spread I_b,sat/I_t about as wide as its whole ±5 % window.
      - medium
@@ -133,7 +133,7 @@ A finding's severity is high when a binding row or the block fails, medium when 
      - The rows as first planned need about 540 runs per ``signoff run``, far over the budget of CI.
      - medium
      - Rows of one testbench share runs, the mismatch deck prints both common modes at once, and each amplifier deck is timed at tt before its row is added.
-     - Open: the amplifier's decks, each to be timed before its row is added, are not built.
+     - The linrange rows at the common-mode floor share the runs of ``v5_ratio``, so the ``signoff run`` of 2026-12-24 simulated 106 linrange decks where the previous one simulated 119. Open: the amplifier's decks, each to be timed before its row is added, are not built.
    * - DR25
      - A Miller capacitor returned into the pFET cascode lands on a node that follows ``vdd``, so PSRR at 1 kHz stays near 49 dB.
      - medium

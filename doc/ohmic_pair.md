@@ -25,7 +25,7 @@ The fold works with currents in units of u = I_ref/4 = 18.75 nA. MNF sinks 9u fr
 
 MPD, MPB, MB, MX, MK and MNP form a self-biased loop that makes `vbp` and `vbn`. It has a second stable state at zero current, in which MC is off, MV is fully on, `vtop` sits at `vdd` and the tail saturates (DR16). The start-up device MS, a 1/4 µm nFET from `vdd` to `vbn` with its gate on `vbp`, leaves that state. While the loop is off, `vbp` follows `vdd` and `vbn` sits at ground, so MS conducts and lifts `vbn` until MC and MK turn on. Once the loop runs, `vbp` lies at most 0.26 V above `vbn` and MS carries at most 12.6 pA (ff 85 °C 1.8 V), which is 0.07 % of u. `make op` reports its current at every corner, and `make test` compares that figure at ff 85 °C 1.8 V with a lone device of MS's size biased at the cell's `vbp` and `vbn` (within 2 %).
 
-The `startup` testbench (`sim/benches/startup.spice`) ramps `vdd` and `iref` from zero in 10 µs with the inputs and `vcm` at 0.3 V, and prints the time from the end of the ramp until the tail current stays within 5 % of its operating-point value. After the loop starts, `vtop` falls from near `vdd` at the rate I_PL/C_M that MPL's 1u can slew the Miller capacitor, 5.8 mV/µs, and this slew sets the time. The project row `startup_time` holds it at 200 µs or less on the extracted cell at all 13 corners. In the `signoff run` of 2026-12-23 it was 23.4 µs to 85.3 µs.
+The `startup` testbench (`sim/benches/startup.spice`) ramps `vdd` and `iref` from zero in 10 µs with the inputs and `vcm` at 0.3 V, and prints the time from the end of the ramp until the tail current stays within 5 % of its operating-point value. After the loop starts, `vtop` falls from near `vdd` at the rate I_PL/C_M that MPL's 1u can slew the Miller capacitor, 5.8 mV/µs, and this slew sets the time. The project row `startup_time` holds it at 200 µs or less on the extracted cell at all 13 corners. In the `signoff run` of 2026-12-24 it was 23.4 µs to 85.3 µs.
 
 | Corner | 1.5 V (µs) | 1.8 V (µs) |
 |---|---|---|
@@ -313,7 +313,7 @@ The saturated mode's G_m(0)/G_m,max is 1.000 at every corner. Over the same runs
 
 The V_L ratio is 2.3 to 2.5 rather than the 3 of the weak-inversion closed form, because the saturated mode runs the pair at about three times the ohmic mode's density, where its effective κ is lower (the plan's section on κ_eff). V_5% gains more than V_L: the ratio is 4.8 to 6.1 against 5.4 in weak inversion.
 
-At −40 °C, G_m of the ohmic mode already peaks away from zero: G_m(0)/G_m,max is 0.962 at V_CM = 0.15 V and 0.951 to 0.952 at 0.4 V, so at the top of the common-mode range the cell stands 0.1 % to 0.2 % above the line at which V_5% collapses to 0. The ratio of 6.1 there is measured on the far side of that peak. This is the flatness edge of DR18, whose mismatch row is not built yet (`signoff/pending`). V_5% at 27 °C and 85 °C has G_m(0)/G_m,max of 0.998 or more.
+At −40 °C, G_m of the ohmic mode already peaks away from zero: G_m(0)/G_m,max is 0.962 at V_CM = 0.15 V and 0.951 to 0.952 at 0.4 V, so at the top of the common-mode range the cell stands 0.1 % to 0.2 % above the line at which V_5% collapses to 0. The ratio of 6.1 there is measured on the far side of that peak. This is the flatness edge of DR18, whose mismatch row is not built yet. That row has no line in `signoff/pending`, because the locked list names none. V_5% at 27 °C and 85 °C has G_m(0)/G_m,max of 0.998 or more.
 
 The fault `tail_width_x4` makes MT four times as wide in the schematic and the layout and leaves MD alone, so I_b,sat/I_t is about 16. In the same run its V_5% ratio was 0 at all 13 corners: G_m(0) lies far below the peak (0.418 of it at tt 27 °C on the extracted cell, in a `signoff sim` run of the patched copy of 2026-12-24).
 
@@ -339,4 +339,4 @@ The fault `tail_width_x4` makes MT four times as wide in the schematic and the l
 
 It also runs the bench on the schematic netlist at tt 27 °C 1.8 V and compares G_m(0) from the sweep with an ac analysis at ΔV_in = 0 of the same circuit, within 0.5 %. In its run of 2026-12-24 the sweep gave 2452.3 nS (ohmic) and 5711.5 nS (saturated), and the ac analysis 2452.3 nS and 5711.2 nS. The converted deck ran first with `signoff sim signoff/ohmic_amp.toml linrange --corner tt_27_1v8 --schematic`, with a ratio of 4.787 at V_CM = 0.15 V.
 
-The prediction of these figures from the fitted devices (`probias predict`) and the V_5% yield under mismatch are not built yet (`signoff/pending`).
+The prediction of these figures from the fitted devices (`probias predict`, open in `signoff/pending`) and the V_5% yield under mismatch are not built yet.
