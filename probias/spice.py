@@ -11,8 +11,9 @@ from probias import ProbiasError
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT_S = 300
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.I)
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "mil": 25.4e-6, "m": 1e-3, "k": 1e3,
+            "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[afpnumkgt])?[a-z]*$", re.I)
 PARAM_CARD = re.compile(r"^\.param\b", re.I)
 ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|[^\s'{\"]+)")
 FIGURE = re.compile(r"^(\w+) =(.*)$")
@@ -31,7 +32,9 @@ GROUPS = {
 # Numbers and cards
 
 def spice_number(text):
-    """Return the value of a SPICE number such as 75n, 1.5 or 2meg."""
+    """Return the value of a SPICE number such as 75n, 1.5, 2meg or 3pF, read as on an ngspice device card."""
+    # ngspice-45 reads numbers three ways, and this follows its device cards. Its .param reader takes
+    # 1mil as 1e-3, and its control language and .csparam read 1.5e-3k as 1.5e-3, not 1.5.
     match = NUMBER.match(text.strip())
     if not match:
         raise ProbiasError(f"not a number: {text!r}")
