@@ -277,6 +277,11 @@ def test_bad_schematic_device_fails(tmp_path, text, message):
 @pytest.mark.parametrize("text, message", [
     ('[[corner]]\nname = "tt_27_1v8"\nprocess = "tt"\nvdd = "1.8V"\ntemp = 27\n', "must be numbers"),
     ('[[corner]]\nname = "tt_27_1v8"\nprocess = "tt"\nvdd = -1.8\ntemp = 27\n', "outside the kit's range"),
+    ('[[corner]]\nname = "tt_200_1v8"\nprocess = "tt"\nvdd = 1.8\ntemp = 200\n', "outside the kit's range"),
+    ('[[corner]]\nname = "tt_151_1v8"\nprocess = "tt"\nvdd = 1.8\ntemp = 151\n', "outside the kit's range"),
+    ('[[corner]]\nname = "tt_m61_1v8"\nprocess = "tt"\nvdd = 1.8\ntemp = -61\n', "outside the kit's range"),
+    ('[[corner]]\nname = "tt_27_2v01"\nprocess = "tt"\nvdd = 2.01\ntemp = 27\n', "outside the kit's range"),
+    ('[[corner]]\nname = "tt_27_0v"\nprocess = "tt"\nvdd = 0\ntemp = 27\n', "outside the kit's range"),
     ('[[corner]]\nname = "a"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n' * 2, "listed twice"),
     ("", "no corners"),
     ("[[corner\n", "cannot read"),
@@ -286,6 +291,14 @@ def test_bad_corners_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(ProbiasError, match=message):
         kit.load_corners(path)
+
+
+def test_corners_at_the_kit_limits_read(tmp_path):
+    print("fit: corners at -60 C, 150 C and 2.0 V", flush=True)
+    path = tmp_path / "corners.toml"
+    path.write_text('[[corner]]\nname = "cold"\nprocess = "ss"\nvdd = 2.0\ntemp = -60\n'
+                    '[[corner]]\nname = "hot"\nprocess = "ff"\nvdd = 2.0\ntemp = 150\n')
+    assert [corner["name"] for corner in kit.load_corners(path)] == ["cold", "hot"]
 
 
 def row_with(kappa, corner):

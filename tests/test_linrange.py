@@ -76,21 +76,33 @@ def curve(spec):
     raise ValueError(spec["kind"])
 
 
+def sweep_grid(spec, low, high):
+    """Return the input points from low to high, in even steps or with one wide step."""
+    step = spec["step"]
+    if "wide_step" not in spec:
+        points = round((high - low) / step)
+        return [low + k * (high - low) / points for k in range(points + 1)]
+    wide, after = spec["wide_step"], spec["wide_after"]
+    steps = round((high - low - wide) / step)
+    return [low + k * step for k in range(after + 1)] + [low + wide + k * step for k in range(after, steps + 1)]
+
+
 def render(name, folder):
     """Write a curve of curves.toml as a wrdata file; return its path."""
     spec = CURVES[name]
     span, offset = spec.get("span", 0.4), spec.get("offset", 0.0)
     low, high = spec.get("low", -span) + offset, spec.get("high", span) + offset
-    points = round((high - low) / spec["step"])
+    grid = sweep_grid(spec, low, high)
+    points = len(grid) - 1
     current = curve(spec)
     spread = spec.get("replica_spread", 0.0)
     output_offset, vtop_slope = spec.get("output_offset", 0.0), spec.get("vtop_slope", 0.0)
+    vtop = spec.get("vtop", 1.0)
     lines = [" ".join(linrange.COLUMNS)]
-    for k in range(points + 1):
-        x = low + k * (high - low) / points
+    for k, x in enumerate(grid):
         replica = 1.5e-7 * (1 + spread * k / points)
         output = 1e-7 * current(x) + output_offset
-        lines.append(f"{x:.12e} {output:.12e} {1.0 + vtop_slope * x:.12e} {replica:.12e}")
+        lines.append(f"{x:.12e} {output:.12e} {vtop + vtop_slope * x:.12e} {replica:.12e}")
     path = Path(folder) / f"{name}.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -189,6 +201,17 @@ def test_tail_ratio_takes_the_saturated_replica_at_zero(tmp_path):
     assert values["tail_ratio"] == pytest.approx(100 * math.tanh(4) / 300, rel=1e-9)
 
 
+def test_each_mode_keeps_its_own_rail(tmp_path):
+    print("linrange: vtop of each mode from its own sweep, 1.0 V and 1.1 V at zero input")
+    steady, raised = measured("tanh_fine", tmp_path), measured("raised_rail", tmp_path)
+    values = linrange.figures(steady, raised, 1.0)
+    assert values["vtop_ohmic"] == pytest.approx(1.0, abs=1e-9)
+    assert values["vtop_saturated"] == pytest.approx(1.1, abs=1e-9)
+    values = linrange.figures(raised, steady, 1.0)
+    assert values["vtop_ohmic"] == pytest.approx(1.1, abs=1e-9)
+    assert values["vtop_saturated"] == pytest.approx(1.0, abs=1e-9)
+
+
 @pytest.mark.parametrize("k", [0.0, -1.0, float("nan")])
 def test_bad_size_ratio_fails(tmp_path, k):
     steady = measured("tanh_fine", tmp_path)
@@ -238,15 +261,44 @@ def test_sweep_end_within_half_a_step(tmp_path, name):
     assert len(linrange.read_sweep(render(name, tmp_path))["v-sweep"]) > 700
 
 
+@pytest.mark.parametrize("name, end", [
+    ("wide_step_top_short", 0.3985), ("wide_step_late_top_short", 0.3985), ("wide_step_bottom_short", -0.3985)])
+def test_end_slack_follows_the_widest_step(tmp_path, name, end):
+    # 1 mV steps and one of 4 mV: an end 1.5 mV short is inside half the widest step, not half the least
+    print(f"linrange: span of {name}")
+    x = linrange.read_sweep(render(name, tmp_path))["v-sweep"]
+    steps = [b - a for a, b in zip(x, x[1:])]
+    assert max(steps) == pytest.approx(0.004) and min(steps) == pytest.approx(0.001)
+    assert min(abs(x[0] - end), abs(x[-1] - end)) < 1e-9
+
+
 @pytest.mark.parametrize("name, message", [
     ("top_short_past", r"not at \+0.4 V"),
     ("bottom_short_past", "not at -0.4 V"),
     ("one_sided", r"not at \+0.4 V"),
     ("narrow_sweep", "not at -0.4 V"),
+    ("wide_step_top_past", r"not at \+0.4 V"),
 ])
 def test_sweep_short_of_the_span_fails(tmp_path, name, message):
     with pytest.raises(linrange.BenchError, match=message):
         linrange.read_sweep(render(name, tmp_path))
+
+
+def test_sweep_of_the_least_points_fails_on_its_span(tmp_path):
+    print("linrange: 21 points that stop 40 mV short of -0.4 V")
+    path = render("min_points_bottom_short", tmp_path)
+    assert len(path.read_text().splitlines()) == 1 + linrange.MIN_POINTS
+    with pytest.raises(linrange.BenchError, match="ends at -0.36 V, not at -0.4 V"):
+        linrange.read_sweep(path)
+
+
+def test_sweep_of_the_least_points_reads(tmp_path):
+    assert len(linrange.read_sweep(render("min_points_full", tmp_path))["v-sweep"]) == linrange.MIN_POINTS
+
+
+def test_sweep_one_point_short_fails(tmp_path):
+    with pytest.raises(linrange.BenchError, match="20 points, fewer than 21"):
+        linrange.read_sweep(render("below_min_points", tmp_path))
 
 
 @pytest.mark.parametrize("case, message", [
@@ -278,6 +330,15 @@ def test_unset_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert linrange.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_empty_environment_fails(tmp_path, monkeypatch, capsys):
+    print("linrange: SIGNOFF_NETLIST set to an empty string")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "")
+    assert linrange.main() == 1
+    assert "not set: SIGNOFF_NETLIST" in capsys.readouterr().err
 
 
 # Deck
@@ -368,6 +429,16 @@ def test_old_sweep_files_are_not_read(tmp_path, stand_in_ngspice):
 def test_ngspice_error_with_exit_zero_fails(tmp_path, stand_in_ngspice):
     with pytest.raises(linrange.BenchError, match="ngspice failed"):
         stand_in_run(tmp_path, "echo 'Error: no such vector i_out'\nexit 0\n", stand_in_ngspice)
+
+
+def test_ngspice_exit_code_alone_fails(tmp_path, stand_in_ngspice):
+    print("linrange: stand-in ngspice that writes both sweeps, prints no error and exits 1")
+    source = tmp_path / "source"
+    source.mkdir()
+    sweep = render("tanh_fine", source)
+    script = "".join(f"cp {sweep} linrange_{mode}.txt\n" for mode in linrange.MODES) + "echo 'Note: stand-in'\nexit 1\n"
+    with pytest.raises(linrange.BenchError, match="ngspice failed"):
+        stand_in_run(tmp_path, script, stand_in_ngspice)
 
 
 def test_cell_without_replica_fails(tmp_path):

@@ -49,6 +49,27 @@ def test_new_locked_row_is_added(tmp_path):
     assert after == before + "plan:view:spice              the SPICE view is not written\n"
 
 
+def test_new_row_after_a_list_without_a_final_newline(tmp_path):
+    print("lock: a new locked row after a pending list without a final newline", flush=True)
+    signoff, locked = layout_lists(tmp_path, pending="pending_no_final_newline")
+    before = (signoff / "pending").read_text()
+    assert not before.endswith("\n")
+    result = sync(signoff, locked)
+    assert result.returncode == 0, result.stderr
+    after = (signoff / "pending").read_text()
+    assert after == before + "\nplan:view:spice              the SPICE view is not written\n"
+    assert keys(signoff / "pending")[-2:] == ["plan:bench:noise", "plan:view:spice"]
+
+
+def test_new_rows_into_an_empty_list(tmp_path):
+    print("lock: new locked rows into an empty pending list", flush=True)
+    signoff, locked = layout_lists(tmp_path, pending="pending_empty")
+    result = sync(signoff, locked)
+    assert result.returncode == 0, result.stderr
+    assert (signoff / "pending").read_text() == ("plan:view:spice              the SPICE view is not written\n"
+                                                 "plan:bench:noise             the noise testbench is not built\n")
+
+
 def test_new_locked_row_already_listed_is_kept_once(tmp_path):
     print("lock: a new locked row that the project lists already", flush=True)
     signoff, locked = layout_lists(tmp_path)
@@ -118,6 +139,8 @@ def test_row_gone_from_the_lock_is_reported(tmp_path):
     ("locked_twice", "pending", "the row plan:tool:gmid is listed twice"),
     ("locked_new", "pending_no_reason", "the row plan:view:spice has no reason"),
     ("locked_new", "pending_key_space", "the key 'ohmic_amp:spec swing_low' holds a space"),
+    ("locked_no_colon", "pending", "the key 'planviewspice' is not of the form NAME:CHECK"),
+    ("locked_new", "pending_no_colon", "the key 'planviewlef' is not of the form NAME:CHECK"),
 ])
 def test_bad_list_fails_and_changes_nothing(tmp_path, locked, pending, message):
     print(f"lock: locked list {locked}, pending list {pending}", flush=True)

@@ -83,6 +83,8 @@ def test_deck_includes_the_bias_frame():
     (".param vcm=0.3 iref_value=75n\nforeach vcm_mv 100 300\nforeach vcm_mv 300 400\n", "exactly one"),
     (".param vcm=0.3 iref_value=75n\nforeach vcm_mv 100 0.3 400\n", "whole mV"),
     (".param vcm=0.3 iref_value=75n\nforeach vcm_mv 400 300 100\n", "does not rise"),
+    (".param vcm=0.3 iref_value=75n\nforeach vcm_mv 100 300 300\n", "does not rise"),
+    (".param vcm=0.3 iref_value=75n\nforeach vcm_mv 100 300 200\n", "does not rise"),
     (".param iref_value=75n\nforeach vcm_mv 100 300\n", "sets no vcm"),
     (".param vcm=0.3 iref_value=lots\nforeach vcm_mv 100 300\n", "not a number"),
 ])
@@ -181,6 +183,14 @@ def test_derive_good_point():
     point = op.derive(good_point(), 1)
     assert point["ratio"] == pytest.approx(6.06612 / 1.48778)
     assert point["vsd_tail"] == pytest.approx(1.07343 - 1.06221)
+
+
+def test_derive_takes_i_t_as_k_times_the_replica():
+    print("op: derived figures at k = 2", flush=True)
+    point = op.derive(good_point(), 2)
+    assert point["i_t"] == pytest.approx(2 * 1.48778e-07)
+    assert point["ratio"] == pytest.approx(6.06612e-07 / (2 * 1.48778e-07))
+    assert point["tail_over_it"] == pytest.approx(2.18599e-07 / (2 * 1.48778e-07))
 
 
 @pytest.mark.parametrize("name", op.BRANCH_CURRENTS)
@@ -287,6 +297,13 @@ def test_ngspice_timeout_fails(tmp_path, monkeypatch, stand_in_ngspice):
     monkeypatch.setattr(spice, "TIMEOUT_S", 1)
     with pytest.raises(op.OpError, match="timed out after 1 s"):
         op.run_ngspice(tmp_path, "deck.spice", "run.log")
+
+
+def test_ngspice_exit_code_alone_fails(tmp_path, stand_in_ngspice):
+    print("op: stand-in ngspice that prints operating points, no error line, and exits 1", flush=True)
+    stand_in_ngspice(f"cat {CASES / 'good.txt'}\nexit 1\n")
+    with pytest.raises(op.OpError, match="tt_27_1v8: ngspice failed"):
+        op.run_corner(op.find_corner("tt_27_1v8"), tmp_path / "cell.spice", tmp_path)
 
 
 def test_ngspice_error_with_exit_zero_fails(tmp_path, stand_in_ngspice):
@@ -439,3 +456,17 @@ def test_report_takes_conditions_from_the_deck_and_gives_the_shortfall(tmp_path)
     print("op: report row " + text.splitlines()[-1], flush=True)
     assert "iref = 75 nA" in text and "(300 mV to 400 mV in 50 mV steps)" in text
     assert text.splitlines()[-1].split("|")[-3].strip() == "1.00"
+
+
+@pytest.mark.parametrize("ratio, tail_over_it, floor", [(3.5, 4.0, "400"), (4.0, 3.5, "300")])
+def test_report_floor_follows_the_ratio(tmp_path, ratio, tail_over_it, floor):
+    # the low point holds one of the two figures inside the window and the other outside
+    print(f"op: report with I_b,sat/I_t {ratio} and I_tail/I_t {tail_over_it} at 300 mV", flush=True)
+    inside = op.derive(good_point(), 1)
+    inside["ratio"] = inside["tail_over_it"] = 4.0
+    low = dict(inside, ratio=ratio, tail_over_it=tail_over_it)
+    conditions = {"iref": 75e-9, "design_mv": 300, "grid": [300, 400]}
+    report = tmp_path / "report.md"
+    floors = op.write_report(1, {"tt_27_1v8": {300: low, 400: inside}}, report, "cell.spice", conditions, 8.25)
+    assert floors == {"tt_27_1v8": int(floor)}
+    assert report.read_text().splitlines()[-1].split("|")[-2].strip() == floor

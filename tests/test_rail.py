@@ -93,10 +93,19 @@ def test_parse_good_output():
     ("missing_it.txt", "missing figures: i_t_na"),
     ("garbled_sink.txt", "not a number"),
     ("negative_replica.txt", "not positive"),
+    ("negative_sink.txt", "not positive"),
 ])
 def test_parse_bad_output_fails(case, message):
     with pytest.raises(rail.BenchError, match=message):
         rail.parse_figures(output(case))
+
+
+@pytest.mark.parametrize("good, zero", [("i_replica_na = 148.778", "i_replica_na = 0"),
+                                        ("i_bsat_na = 606.612", "i_bsat_na = 0")])
+def test_parse_zero_current_fails(good, zero):
+    print(f"rail: {zero}", flush=True)
+    with pytest.raises(rail.BenchError, match="not positive"):
+        rail.parse_figures(output("good_output.txt").replace(good, zero))
 
 
 def test_parse_nan_fails():
@@ -114,9 +123,48 @@ def test_frame_without_control_fails(tmp_path):
         rail.build_deck("header.spice", CASES / "flat_cell.spice", 0.3, "* frame\nxdut a b ohmic_pair\n.end\n")
 
 
+FRAME_TEXT = "* frame\nxdut a b ohmic_pair\n.control\nop\n.endc\n.end\n"
+
+
+def test_frame_takes_the_device_lines_before_its_endc():
+    deck = rail.build_deck("header.spice", CASES / "flat_cell.spice", 0.3, FRAME_TEXT + "\n\n").splitlines()
+    assert deck[:3] == ["* frame", ".include header.spice", f".include {CASES / 'flat_cell.spice'}"]
+    assert deck.index("let i_bsat_na = 1e9 * i_bsat") < deck.index(".endc")
+    assert deck[-3:] == [".endc", ".param vcm=0.3", ".end"]
+
+
+@pytest.mark.parametrize("frame", [
+    "* frame\nxdut a b ohmic_pair\n.control\nop\n.endc\n",
+    "* frame\nxdut a b ohmic_pair\n.control\nop\n.endc\n* the end\n",
+    "xdut a b ohmic_pair\n.control\nop\n.endc\n.end\n",
+])
+def test_frame_without_its_closing_lines_fails(frame):
+    print(f"rail: frame ending {frame.splitlines()[-1]!r}", flush=True)
+    with pytest.raises(rail.BenchError, match="frame"):
+        rail.build_deck("header.spice", CASES / "flat_cell.spice", 0.3, frame)
+
+
 def test_command_without_signoff_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VCM", raising=False)
     assert rail.main() == 1
+
+
+def test_command_with_empty_common_mode_fails(tmp_path, monkeypatch, capsys):
+    print("rail: SIGNOFF_VCM set to an empty string", flush=True)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VCM", "")
+    assert rail.main() == 1
+    assert "not set: SIGNOFF_VCM" in capsys.readouterr().err
+
+
+def test_ngspice_exit_code_alone_fails(tmp_path, stand_in_ngspice):
+    print("rail: stand-in ngspice that prints every figure, no error line, and exits 1", flush=True)
+    stand_in_ngspice(f"cat {CASES / 'good_output.txt'}\nexit 1\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(rail.BenchError, match="ngspice failed"):
+        rail.run(header, CASES / "flat_cell.spice", 0.3, tmp_path)
 
 
 # hand checks on the schematic at tt 27 C 1.8 V, V_CM 0.4 V

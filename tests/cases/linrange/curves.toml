@@ -6,7 +6,8 @@
 #                that G_m falls to `floor` of its largest value at x0
 # step and span give the sweep grid in volts, low and high move one end, offset moves both
 # replica_spread spreads i_replica linearly from the first point to the last
-# output_offset adds a constant to i_out, and vtop rises from 1 V by vtop_slope per volt of sweep
+# output_offset adds a constant to i_out, and vtop rises from `vtop` (1 V if left out) by vtop_slope per volt of sweep
+# wide_step replaces one step, after wide_after ordinary steps, with a step of that width
 
 [tanh_fine]
 kind = "tanh"
@@ -133,3 +134,61 @@ a = 20.0
 step = 0.001
 output_offset = 3e-8
 vtop_slope = 0.5
+
+[raised_rail]
+kind = "tanh"
+a = 20.0
+step = 0.001
+vtop = 1.1
+
+[wide_step_top_short]
+kind = "tanh"
+a = 20.0
+step = 0.001
+low = -0.3995
+high = 0.3985
+wide_step = 0.004
+wide_after = 100
+
+[wide_step_late_top_short]
+kind = "tanh"
+a = 20.0
+step = 0.001
+low = -0.3995
+high = 0.3985
+wide_step = 0.004
+wide_after = 700
+
+[wide_step_bottom_short]
+kind = "tanh"
+a = 20.0
+step = 0.001
+low = -0.3985
+high = 0.3995
+wide_step = 0.004
+wide_after = 400
+
+[wide_step_top_past]
+kind = "tanh"
+a = 20.0
+step = 0.001
+low = -0.3995
+high = 0.3975
+wide_step = 0.004
+wide_after = 100
+
+[min_points_full]
+kind = "tanh"
+a = 20.0
+step = 0.04
+
+[min_points_bottom_short]
+kind = "tanh"
+a = 20.0
+step = 0.038
+low = -0.36
+
+[below_min_points]
+kind = "tanh"
+a = 20.0
+step = 0.0421
