@@ -11,9 +11,9 @@ from probias import ProbiasError
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT_S = 300
-SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "mil": 25.4e-6, "m": 1e-3, "k": 1e3,
-            "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[afpnumkgt])?[a-z]*$", re.I)
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+            "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*$", re.I)
 PARAM_CARD = re.compile(r"^\.param\b", re.I)
 ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|[^\s'{\"]+)")
 FIGURE = re.compile(r"^(\w+) =(.*)$")
@@ -32,9 +32,8 @@ GROUPS = {
 # Numbers and cards
 
 def spice_number(text):
-    """Return the value of a SPICE number such as 75n, 1.5, 2meg or 3pF, read as on an ngspice device card."""
-    # ngspice-45 reads numbers three ways, and this follows its device cards. Its .param reader takes
-    # 1mil as 1e-3, and its control language and .csparam read 1.5e-3k as 1.5e-3, not 1.5.
+    """Return the value of a .param number such as 75n, 1.5, 2meg or 3pF, as ngspice's .param reader takes it."""
+    # Read mil as milli, because ngspice-45's .param reader does; only its device cards take 1mil as 25.4e-6.
     match = NUMBER.match(text.strip())
     if not match:
         raise ProbiasError(f"not a number: {text!r}")
@@ -108,11 +107,12 @@ def device_widths(netlist_text):
             continue
         fields = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", match.group(4)))
         try:
-            width = float(fields["W"]) * float(fields.get("m", 1))
-            length = float(fields["L"])
+            sizes = [float(fields["W"]), float(fields.get("m", 1)), float(fields["L"])]
         except (KeyError, ValueError):
             raise ProbiasError(f"no W, L or m on {line.strip()!r}") from None
-        devices[match.group(1).upper()] = (width, length)
+        if not all(math.isfinite(size) and size > 0 for size in sizes):
+            raise ProbiasError(f"non-positive size on {line.strip()!r}")
+        devices[match.group(1).upper()] = (sizes[0] * sizes[1], sizes[2])
     return devices
 
 
@@ -157,7 +157,7 @@ def read_devices(text):
             count = float(fields.get("m", 1))
         except (KeyError, ValueError):
             raise ProbiasError(f"no usable W, L or m on {card!r}") from None
-        if width <= 0 or length <= 0 or count <= 0:
+        if not all(math.isfinite(size) and size > 0 for size in (width, length, count)):
             raise ProbiasError(f"non-positive size on {card!r}")
         drain, gate, source, bulk = (net_name(net) for net in match.group(2, 3, 4, 5))
         devices.append({"name": match.group(1).lower(), "kind": match.group(7).lower(), "drain": drain,

@@ -10,14 +10,14 @@ from probias import ProbiasError, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "spice"
-CSPARAM = re.compile(r"^\.csparam\s+(\w+)=(\S+)$", re.I)
+PARAM = re.compile(r"^\.param\s+(\w+)=(\S+)$", re.I)
 
 
 # Scale factors
 
 @pytest.mark.parametrize("text, value", [
     ("1t", 1e12), ("1T", 1e12), ("1g", 1e9), ("1G", 1e9), ("1meg", 1e6), ("1MEG", 1e6), ("1Meg", 1e6),
-    ("1k", 1e3), ("1K", 1e3), ("1m", 1e-3), ("1M", 1e-3), ("1mil", 25.4e-6), ("1MIL", 25.4e-6),
+    ("1k", 1e3), ("1K", 1e3), ("1m", 1e-3), ("1M", 1e-3),
     ("1u", 1e-6), ("1U", 1e-6), ("1n", 1e-9), ("1N", 1e-9), ("1p", 1e-12), ("1P", 1e-12),
     ("1f", 1e-15), ("1F", 1e-15), ("1a", 1e-18), ("1A", 1e-18),
 ])
@@ -26,7 +26,7 @@ def test_each_scale_factor(text, value):
 
 
 @pytest.mark.parametrize("text, value", [
-    ("3pF", 3e-12), ("2F", 2e-15), ("4mV", 4e-3), ("5megohm", 5e6), ("2mils", 50.8e-6), ("3ms", 3e-3),
+    ("3pF", 3e-12), ("2F", 2e-15), ("4mV", 4e-3), ("5megohm", 5e6), ("3ms", 3e-3),
     ("7x", 7.0), ("1.5e-3k", 1.5), ("1e3meg", 1e9), ("10uA", 10e-6), ("1e", 1.0),
 ])
 def test_unit_letters_and_exponents(text, value):
@@ -34,9 +34,10 @@ def test_unit_letters_and_exponents(text, value):
 
 
 @pytest.mark.parametrize("text, value", [
-    ("1mega", 1e6), ("1milli", 25.4e-6), ("1mi", 1e-3), ("1me", 1e-3), ("1mg", 1e-3), ("1MILS", 25.4e-6),
+    ("1mega", 1e6), ("1MEGA", 1e6), ("1mil", 1e-3), ("1MIL", 1e-3), ("2mils", 2e-3), ("1milli", 1e-3),
+    ("1mi", 1e-3), ("1me", 1e-3), ("1mg", 1e-3),
 ])
-def test_meg_and_mil_win_over_m(text, value):
+def test_meg_wins_over_m_and_mil_reads_as_m(text, value):
     assert spice.spice_number(text) == pytest.approx(value, rel=1e-12)
 
 
@@ -56,15 +57,15 @@ def test_text_that_is_not_a_number_fails(text):
 # Against ngspice
 
 def test_scale_factors_against_ngspice(tmp_path):
-    print("spice: each scale factor of tests/cases/spice/suffixes.spice against ngspice", flush=True)
+    print("spice: each .param scale factor of tests/cases/spice/suffixes.spice against ngspice", flush=True)
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found")
     deck = CASES / "suffixes.spice"
     written = {}
     for line in deck.read_text().splitlines():
-        match = CSPARAM.match(line.strip())
+        match = PARAM.match(line.strip())
         if match:
-            written[match.group(1)] = match.group(2).strip("'")
+            written[match.group(1)] = match.group(2)
     assert len(written) > 30
 
     # run one thread in a folder of its own
@@ -94,9 +95,8 @@ def test_non_positive_size_fails(card):
         spice.read_devices(card)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: read_devices takes m=nan, which passes the count <= 0 check")
 def test_multiplier_that_is_not_a_number_fails():
-    with pytest.raises(ProbiasError):
+    with pytest.raises(ProbiasError, match="non-positive size"):
         spice.read_devices(CARD.format(count="nan"))
 
 
@@ -106,9 +106,7 @@ BY_NAME = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n"
            "XMR nd vcm vtop vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m={count}\n")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: device_widths has no size check, so m=0 on MR divides by zero "
-                                       "and m=-1 gives a negative k")
-@pytest.mark.parametrize("count", [0, -1])
+@pytest.mark.parametrize("count", [0, -1, "nan"])
 def test_non_positive_size_by_name_fails(count):
     with pytest.raises(ProbiasError, match="non-positive"):
         spice.replica_ratio_by_name(BY_NAME.format(count=count))
