@@ -1,7 +1,8 @@
 # Layout helper library
 
-# The planning procs (device table, core pattern, mirror plan) need only Tcl,
-# so tclsh can source this file to test them. The drawing procs call Magic.
+# The planning procs (device table, side-by-side rows, core pattern, mirror
+# plan) need only Tcl, so tclsh can source this file to test them. The drawing
+# procs call Magic.
 
 # Device table
 
@@ -44,7 +45,46 @@ proc dev_get {name key} {
     return [dict get $dev $name $key]
 }
 
+# Name each device with its unit count, as in "XMPL 2, XMPD 1"
+proc unit_counts {names} {
+    set parts {}
+    foreach name $names {
+        lappend parts "$name [dev_get $name units]"
+    }
+    return [join $parts ", "]
+}
+
+# Side-by-side rows
+
+# Lay out a row of units from x_start. entries holds {name units step} in row
+# order, where step is a unit's width plus the gap after it. Returns names and
+# xs, the name and left edge of each unit, and end, the right edge of the
+# last unit.
+proc row_plan {entries x_start gap} {
+    set names {}
+    set xs {}
+    set x $x_start
+    foreach entry $entries {
+        lassign $entry name units step
+        check_units $name $units
+        for {set k 0} {$k < $units} {incr k} {
+            lappend names $name
+            lappend xs $x
+            set x [expr {$x + $step}]
+        }
+    }
+    if {[llength $xs] == 0} {
+        error "row plan: no units"
+    }
+    return [dict create names $names xs $xs end [expr {$x - $gap}]]
+}
+
 # Common-centroid core pattern
+
+# x of the first of a row of columns centred on x = 0
+proc core_first_x {columns pitch} {
+    return [expr {-($columns - 1) / 2.0 * $pitch}]
+}
 
 # Return two rows of device names for a point-symmetric core array. Each row
 # holds a quarter of every device's units on each side of the centre, spread
@@ -404,6 +444,11 @@ set device_rules [dict create pfet [dict create model sky130_fd_pr__pfet_01v8 \
         nfet [dict create model sky130_fd_pr__nfet_01v8 \
         gtype nfet poly_cont 0.275]]
 
+# Distance between the gate centres of a multi-finger device
+proc finger_pitch {l} {
+    return [expr {$l + 0.29}]
+}
+
 # Device cell from the kit generator, measured by its gate area
 proc make_device {type w l nf args} {
     global device_rules cell_name
@@ -428,7 +473,7 @@ proc make_device {type w l nf args} {
     return [dict create cell $cell type $type w $w l $l nf $nf \
             gx1 [expr {$gx1 * $scale}] gy1 [expr {$gy1 * $scale}] \
             gx2 [expr {$gx2 * $scale}] gy2 [expr {$gy2 * $scale}] \
-            dx [expr {$l + 0.29}] sd [expr {$l / 2.0 + 0.145}] \
+            dx [finger_pitch $l] sd [expr {$l / 2.0 + 0.145}] \
             poly_cont [dict get $device_rules $type poly_cont]]
 }
 
@@ -518,7 +563,7 @@ proc draw_core_array {rows unit pitch yt tracks gates {dummy DUMMY} {dummy_net v
     if {[llength [lindex $rows 1]] != $columns} {
         error "core array: the rows differ in length"
     }
-    set x_first [expr {-($columns - 1) / 2.0 * $pitch}]
+    set x_first [core_first_x $columns $pitch]
     for {set c 0} {$c < $columns} {incr c} {
         set x [expr {$x_first + $c * $pitch}]
         foreach row {0 1} {
@@ -585,7 +630,7 @@ proc draw_core_array {rows unit pitch yt tracks gates {dummy DUMMY} {dummy_net v
 # the bus over each row. Returns track_ys, bus_ys, trunks and last_tap, the
 # y1 y2 of the last row's tap bar, which is left to the caller.
 proc draw_mirror_rows {plan w l top pitch track_offsets trunks gate_net tap_x1 tap_x2 ring_width} {
-    set dx [expr {$l + 0.29}]
+    set dx [finger_pitch $l]
     set track_ys [dict create]
     dict for {net offset} $track_offsets {dict set track_ys $net {}}
     set bus_ys {}

@@ -27,4 +27,4 @@ build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/layout.mk | $(MAGIC_R
 	@mkdir -p $(@D)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.out 2>&1 || { tail -20 build/layout/$*.out; exit 1; }
 	@test -s $@ || { echo "magic: no GDS for $*"; tail -20 build/layout/$*.out; exit 1; }
-	@grep -E '^$*:|^  (mirror )?row' build/layout/$*.out || true
+	@grep -E '^$*:|^  ((mirror|bias|stage) )?row' build/layout/$*.out || true

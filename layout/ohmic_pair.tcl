@@ -29,9 +29,6 @@ set gds_path build/layout/ohmic_pair.gds
 source [file join [file dirname [info script]] helpers.tcl]
 load_device_table $device_table
 
-puts "ohmic_pair: creating cell"
-begin_cell $cell_name
-
 # Core array pattern
 foreach name {XM1 XM2 XMT XMD XMR} {
     if {[dev_get $name w] != [dev_get XM1 w] || [dev_get $name l] != [dev_get XM1 l]} {
@@ -49,14 +46,171 @@ puts "  row 1: [string map {XM1 A XM2 B XMT T XMD D XMR R DUMMY x} $row1]"
 puts "  row 0: [string map {XM1 A XM2 B XMT T XMD D XMR R DUMMY x} $row0]"
 
 # Core geometry
-set unit [make_device pfet [dev_get XM1 w] [dev_get XM1 l] 1]
 set core_w [dev_get XM1 w]
 set core_l [dev_get XM1 l]
 set pitch [on_grid [expr {$core_l + 0.58 + 0.32}]]
-set sd [dict get $unit sd]
 set channel_half 1.995
 set yt0 [expr {-($channel_half + 0.32 + 0.115)}]
 set yb0 [expr {$yt0 - $core_w}]
+set x_first [core_first_x $columns $pitch]
+
+# Core ring
+set ring_width 0.8
+set ring_gap 1.0
+set ring_x2 [expr {-$x_first + $core_l / 2.0 + 0.29 + $ring_gap + $ring_width}]
+set ring_y2 [expr {-$yb0 + $ring_gap + $ring_width}]
+set ring_mid [expr {$ring_x2 - $ring_width / 2.0}]
+
+# Outer p-tap ring limits
+set outer_x1 [expr {-$ring_x2 - 0.4 - 0.4 - $ring_width}]
+set outer_x2 [expr {-$outer_x1}]
+set outer_y2 [expr {$ring_y2 + 0.4 + 0.5 + $ring_width}]
+set inner_x1 [expr {$outer_x1 + $ring_width}]
+set inner_x2 [expr {$outer_x2 - $ring_width}]
+
+# Substrate tap bar under the core
+set bar1_y2 [expr {-$ring_y2 - 0.4 - 0.7}]
+set bar1_y1 [expr {$bar1_y2 - $ring_width}]
+
+# Bias channel tracks
+set bias_nets {np nd nx vbp vbn ng}
+set bias_track [dict create]
+set y [expr {$bar1_y1 - 0.9}]
+foreach net $bias_nets {
+    dict set bias_track $net [on_grid $y]
+    set y [expr {$y - 0.8}]
+}
+set bias_span [dict create]
+set bias_top [expr {[dict get $bias_track ng] - 0.5}]
+set row_a_top [on_grid [expr {$bias_top - 0.5}]]
+
+# Trunk columns of the mirror nets
+set iref_x [expr {2.5 * $pitch}]
+set vb_x [expr {4.5 * $pitch}]
+set nd_x [expr {0.5 * $pitch}]
+
+# Rail driver XMV, rotated so that its width runs along x
+set mv_w [dev_get XMV w]
+set mv_l [dev_get XMV l]
+set mv_nf [dev_get XMV units]
+set mv_dx [finger_pitch $mv_l]
+set mv_half_h [expr {(($mv_nf - 1) * $mv_dx + $mv_l + 0.58) / 2.0}]
+set mv_cx [expr {$inner_x1 + 0.4 + 0.6 + 0.485 + $mv_w / 2.0}]
+set mv_cy [expr {$row_a_top - 0.1 - $mv_half_h}]
+set mv_strips {}
+for {set j 0} {$j <= $mv_nf} {incr j} {
+    lappend mv_strips [expr {$mv_cy + ($j - $mv_nf / 2.0) * $mv_dx}]
+}
+set mv_x1 [expr {$mv_cx - $mv_w / 2.0}]
+set mv_x2 [expr {$mv_cx + $mv_w / 2.0}]
+set mv_y1 [expr {[lindex $mv_strips 0] - 0.3}]
+set mv_y2 [expr {[lindex $mv_strips end] + 0.3}]
+
+# Supply well with its vdd tap
+set well_x1 [expr {$inner_x1 + 0.4}]
+set ntap_y2 [expr {$mv_y1 - 0.45}]
+set ntap_y1 [expr {$ntap_y2 - $ring_width}]
+
+# pFET bias row: dummy, the units of XMPL, XMPD and XMPB, dummy
+set pb_devices {XMPL XMPD XMPB}
+foreach name $pb_devices {
+    if {[dev_get $name w] != [dev_get XMPD w] || [dev_get $name l] != [dev_get XMPD l]} {
+        error "pFET bias devices must share one unit size"
+    }
+}
+set pb_w [dev_get XMPD w]
+set pb_l [dev_get XMPD l]
+set pb_pitch [expr {$pb_l + 0.58 + 0.3}]
+set pb_x [expr {$mv_x2 + 0.32 + 0.165 + 0.6}]
+set pb_entries [list [list DUMMY 1 $pb_pitch]]
+foreach name $pb_devices {
+    lappend pb_entries [list $name [dev_get $name units] $pb_pitch]
+}
+lappend pb_entries [list DUMMY 1 $pb_pitch]
+set pb_plan [row_plan $pb_entries $pb_x 0.3]
+set well_x2 [expr {[dict get $pb_plan end] + 0.4}]
+
+# Folded stage row, each device with its units
+set stage_row {XMS XMC XMB XMK XMX}
+set stage_w 0
+foreach name $stage_row {
+    set stage_w [expr {max($stage_w, [dev_get $name w])}]
+}
+set bar2_y2 [expr {$row_a_top - $stage_w - 1.0}]
+set bar2_y1 [expr {$bar2_y2 - $ring_width}]
+set stage_entries {}
+foreach name $stage_row {
+    # Only the first unit of the row can reach the supply tap on m1
+    if {"vdd" in [list [dev_get $name drain] [dev_get $name gate] [dev_get $name source]]} {
+        if {$name ne [lindex $stage_row 0]} {
+            error "$name: a vdd terminal must be on the first stage device"
+        }
+        if {[dev_get $name units] != 1} {
+            error "$name: [dev_get $name units] units, but only the first stage position reaches the vdd tap on m1"
+        }
+    }
+    lappend stage_entries [list $name [dev_get $name units] [expr {[dev_get $name l] + 0.58 + 1.4}]]
+}
+set stage_plan [row_plan $stage_entries [expr {$well_x2 + 1.2}] 1.4]
+
+# Compensation capacitor XCM under the core ring, right of the vb trunk
+if {[dev_get XCM units] != 1} {
+    error "XCM: [dev_get XCM units] units, but the capacitor is drawn as one plate; set its W and L instead"
+}
+if {[dev_get XCM source] ne "vtop"} {
+    error "XCM: the bottom plate is drawn on the vtop ring"
+}
+set capacitor_x1 [expr {$vb_x + 4.0}]
+set capacitor_tap_x [expr {$capacitor_x1 - 2.5}]
+
+# Stop on rows that do not fit beside their neighbours; the stage row keeps
+# 1 um clear of the capacitor's top-plate tap, so no device lies under the plate
+set stage_limit [expr {min($capacitor_tap_x - 0.3, $inner_x2) - 1.0}]
+if {[dict get $stage_plan end] > $stage_limit} {
+    error "[unit_counts [concat $pb_devices $stage_row]] units: the pFET bias and folded stage rows end at\
+            [format %.2f [dict get $stage_plan end]] um, past [format %.2f $stage_limit] um,\
+            1 um short of the capacitor's top-plate tap"
+}
+
+# Keep the driver's n-well 0.13 um above the stage's p-tap bar (diff/tap.11)
+set mv_well_y1 [expr {$ntap_y1 - 0.4}]
+if {$mv_well_y1 < $bar2_y2 + 0.13} {
+    error "XMV: $mv_nf units, but its n-well reaches down to [format %.2f $mv_well_y1] um,\
+            less than 0.13 um above the stage's p-tap bar at [format %.2f $bar2_y2] um"
+}
+puts "  bias row: [dict get $pb_plan names]"
+puts "  stage row: [dict get $stage_plan names]"
+
+# nFET mirror pattern
+foreach name {XMN0 XMNP XMNF} {
+    if {[dev_get $name w] != [dev_get XMNB w] || [dev_get $name l] != [dev_get XMNB l]} {
+        error "mirror devices must share one unit size"
+    }
+}
+set mirror_roles [dict create centre [list XMN0 [dev_get XMN0 units]] \
+        fill [list XMNB [dev_get XMNB units]] bottom [list XMNF [dev_get XMNF units]] \
+        edge [list XMNP [dev_get XMNP units]]]
+set mirror_plan [mirror_plan $mirror_roles 6]
+set r 0
+foreach row $mirror_plan {
+    puts "  mirror row $r: [dict get $row left] | [dict get $row pairs] | [dict get $row right]"
+    incr r
+}
+
+# Stop on a table device that no part of the layout draws
+set drawn_devices [concat {XM1 XM2 XMT XMD XMR XMV} $pb_devices $stage_row {XMN0 XMNP XMNF XMNB XCM}]
+foreach name [dict keys $dev] {
+    if {$name ni $drawn_devices} {
+        error "$name: [dev_get $name units] units in the table, but no part of the layout draws this device"
+    }
+}
+
+puts "ohmic_pair: creating cell"
+begin_cell $cell_name
+
+# Core unit
+set unit [make_device pfet $core_w $core_l 1]
+set sd [dict get $unit sd]
 
 # Gate tracks in the centre channel
 set gate_track0 [dict create inp -1.4 vb -0.6 vcm 0 inn 1.4]
@@ -76,17 +230,12 @@ foreach net $sd_nets {
 
 # Core units and their vias
 puts "ohmic_pair: placing core units"
-set x_first [draw_core_array [list $row0 $row1] $unit $pitch $yt0 [list $track0 $track1] \
-        [list $gate_track0 $gate_track1]]
+draw_core_array [list $row0 $row1] $unit $pitch $yt0 [list $track0 $track1] \
+        [list $gate_track0 $gate_track1]
 
 # Core tracks
 set track_x2 [expr {-$x_first + $sd + 0.3}]
 set track_x1 [expr {-$track_x2}]
-set ring_width 0.8
-set ring_gap 1.0
-set ring_x2 [expr {-$x_first + $core_l / 2.0 + 0.29 + $ring_gap + $ring_width}]
-set ring_y2 [expr {-$yb0 + $ring_gap + $ring_width}]
-set ring_mid [expr {$ring_x2 - $ring_width / 2.0}]
 foreach tracks [list $track0 $track1] {
     dict for {net y} $tracks {
         if {$net eq "vtop"} {
@@ -116,56 +265,15 @@ draw_rect nsd [expr {-$ring_inner}] -0.205 $ring_inner 0.205
 draw_rect nsc [expr {-$ring_inner + 0.3}] -0.085 [expr {$ring_inner - 0.3}] 0.085
 draw_rect li [expr {-$ring_mid}] -0.1 $ring_mid 0.1
 
-# Outer p-tap ring limits
-set outer_x1 [expr {-$ring_x2 - 0.4 - 0.4 - $ring_width}]
-set outer_x2 [expr {-$outer_x1}]
-set outer_y2 [expr {$ring_y2 + 0.4 + 0.5 + $ring_width}]
-set inner_x1 [expr {$outer_x1 + $ring_width}]
-set inner_x2 [expr {$outer_x2 - $ring_width}]
-
 # Substrate tap bar under the core
-set bar1_y2 [expr {-$ring_y2 - 0.4 - 0.7}]
-set bar1_y1 [expr {$bar1_y2 - $ring_width}]
 tap_bar psd psc $inner_x1 $bar1_y1 $inner_x2 $bar1_y2
-
-# Bias channel tracks
-set bias_nets {np nd nx vbp vbn ng}
-set bias_track [dict create]
-set y [expr {$bar1_y1 - 0.9}]
-foreach net $bias_nets {
-    dict set bias_track $net [on_grid $y]
-    set y [expr {$y - 0.8}]
-}
-set bias_span [dict create]
-set bias_top [expr {[dict get $bias_track ng] - 0.5}]
-set row_a_top [on_grid [expr {$bias_top - 0.5}]]
-
-# Trunk columns of the mirror nets
-set iref_x [expr {2.5 * $pitch}]
-set vb_x [expr {4.5 * $pitch}]
-set nd_x [expr {0.5 * $pitch}]
 
 # Rail driver XMV, rotated so that its width runs along x
 puts "ohmic_pair: rail driver and pFET bias"
-set mv_w [dev_get XMV w]
-set mv_l [dev_get XMV l]
-set mv_nf [dev_get XMV units]
 set mv [make_device pfet $mv_w $mv_l $mv_nf botc 1]
-set mv_dx [dict get $mv dx]
-set mv_half_h [expr {(($mv_nf - 1) * $mv_dx + $mv_l + 0.58) / 2.0}]
-set mv_cx [expr {$inner_x1 + 0.4 + 0.6 + 0.485 + $mv_w / 2.0}]
-set mv_cy [expr {$row_a_top - 0.1 - $mv_half_h}]
 set mv_oy [expr {-([dict get $mv gy1] + [dict get $mv gy2]) / 2.0}]
 box values 0 0 0 0
 getcell [dict get $mv cell] 90 child 0 0 parent [to_um [expr {$mv_cx + $mv_oy}]] [to_um $mv_cy]
-set mv_strips {}
-for {set j 0} {$j <= $mv_nf} {incr j} {
-    lappend mv_strips [expr {$mv_cy + ($j - $mv_nf / 2.0) * $mv_dx}]
-}
-set mv_x1 [expr {$mv_cx - $mv_w / 2.0}]
-set mv_x2 [expr {$mv_cx + $mv_w / 2.0}]
-set mv_y1 [expr {[lindex $mv_strips 0] - 0.3}]
-set mv_y2 [expr {[lindex $mv_strips end] + 0.3}]
 
 # Gate bars at both ends of the rotated fingers
 foreach bx [list [expr {$mv_x1 - 0.32}] [expr {$mv_x2 + 0.32}]] {
@@ -174,11 +282,6 @@ foreach bx [list [expr {$mv_x1 - 0.32}] [expr {$mv_x2 + 0.32}]] {
     draw_via1 $bx [dict get $bias_track ng]
     widen_span bias_span ng $bx
 }
-
-# Supply well with its vdd tap
-set well_x1 [expr {$inner_x1 + 0.4}]
-set ntap_y2 [expr {$mv_y1 - 0.45}]
-set ntap_y1 [expr {$ntap_y2 - $ring_width}]
 
 # Vertical m2 lines over the driver: vdd and vtop in turn
 set line_count 8
@@ -213,14 +316,9 @@ for {set i 1} {$i < $line_count} {incr i 4} {
     draw_via12 $lx $core_ring_low
 }
 
-# pFET bias row: dummy, XMPL, XMPD, XMPB, dummy
-set pb_w [dev_get XMPD w]
-set pb_l [dev_get XMPD l]
+# pFET bias row
 set pbias [make_device pfet $pb_w $pb_l 1 polycov 50 viagate 50]
-set pb_pitch [expr {$pb_l + 0.58 + 0.3}]
-set pb_x [expr {$mv_x2 + 0.32 + 0.165 + 0.6}]
-set pb_row {DUMMY XMPL XMPD XMPB DUMMY}
-foreach name $pb_row {
+foreach name [dict get $pb_plan names] pb_x [dict get $pb_plan xs] {
     set t [place_device $pbias $pb_x $row_a_top]
     set fx [lindex [dict get $t fingers] 0]
     lassign [dict get $t strips] west east
@@ -237,26 +335,19 @@ foreach name $pb_row {
         }
     }
     draw_rect m1 [expr {$east - 0.115}] $ntap_y2 [expr {$east + 0.115}] $yb
-    set pb_x [expr {$pb_x + $pb_pitch}]
 }
-set well_x2 [expr {$pb_x - 0.3 + 0.4}]
 draw_rect nwell $well_x1 [expr {$ntap_y1 - 0.4}] $well_x2 [expr {$bias_top + 0.2}]
 tap_bar nsd nsc [expr {$well_x1 + 0.4}] $ntap_y1 [expr {$well_x2 - 0.4}] $ntap_y2
 set vdd_tap [list [expr {$well_x1 + 0.4}] $ntap_y1 [expr {$well_x2 - 0.4}] $ntap_y2]
 
 # Folded stage nFETs
 puts "ohmic_pair: folded stage and compensation"
-set stage_row {XMS XMC XMB XMK XMX}
-set stage_w 0
-foreach name $stage_row {
-    set stage_w [expr {max($stage_w, [dev_get $name w])}]
-}
-set bar2_y2 [expr {$row_a_top - $stage_w - 1.0}]
-set bar2_y1 [expr {$bar2_y2 - $ring_width}]
-set nx_x [expr {$well_x2 + 1.2}]
-foreach name $stage_row {
-    set info [make_device nfet [dev_get $name w] [dev_get $name l] 1 polycov 50 viagate 50]
-    set t [place_device $info [expr {$nx_x + 0.29}] $row_a_top]
+set stage_cells [dict create]
+foreach name [dict get $stage_plan names] nx_x [dict get $stage_plan xs] {
+    if {![dict exists $stage_cells $name]} {
+        dict set stage_cells $name [make_device nfet [dev_get $name w] [dev_get $name l] 1 polycov 50 viagate 50]
+    }
+    set t [place_device [dict get $stage_cells $name] [expr {$nx_x + 0.29}] $row_a_top]
     lassign [dict get $t strips] west east
     set fx [lindex [dict get $t fingers] 0]
     foreach {net x} [list [dev_get $name drain] $west [dev_get $name gate] $fx \
@@ -264,10 +355,6 @@ foreach name $stage_row {
         if {$net eq "vss"} {
             draw_rect m1 [expr {$x - 0.115}] $bar2_y2 [expr {$x + 0.115}] [dict get $t yb]
         } elseif {$net eq "vdd"} {
-            # Only the first device of the row can reach the supply tap on m1
-            if {$name ne [lindex $stage_row 0]} {
-                error "$name: a vdd terminal must be on the first stage device"
-            }
             lassign $vdd_tap tap_x1 tap_y1 tap_x2 tap_y2
             draw_rect m1 [expr {$tap_x2 - 0.3}] $tap_y1 [expr {$x + 0.115}] $tap_y2
             draw_rect m1 [expr {$x - 0.115}] $tap_y1 [expr {$x + 0.115}] [dict get $t yb]
@@ -276,15 +363,11 @@ foreach name $stage_row {
             widen_span bias_span $net $x
         }
     }
-    set nx_x [expr {$nx_x + [dev_get $name l] + 0.58 + 1.4}]
 }
 
-# Compensation capacitor XCM under the core ring, right of the vb trunk
-if {[dev_get XCM source] ne "vtop"} {
-    error "XCM: the bottom plate is drawn on the vtop ring"
-}
+# Compensation capacitor XCM
 set capacitor [make_capacitor [dev_get XCM w] [dev_get XCM l]]
-lassign [place_capacitor $capacitor [expr {$vb_x + 4.0}] [expr {$core_ring_low - 1.0}]] \
+lassign [place_capacitor $capacitor $capacitor_x1 [expr {$core_ring_low - 1.0}]] \
         capacitor_x1 capacitor_y1 capacitor_x2 capacitor_y2
 
 # Tie the bottom plate to the core ring
@@ -296,7 +379,6 @@ for {set x [expr {$capacitor_x1 + 1.0}]} {$x < $capacitor_x2} {set x [expr {$x +
 
 # Bring the top plate to its bias track
 set capacitor_net [dev_get XCM drain]
-set capacitor_tap_x [expr {$capacitor_x1 - 2.5}]
 set capacitor_tap_y [dict get $bias_track $capacitor_net]
 draw_rect m4 [expr {$capacitor_tap_x - 0.3}] [expr {$capacitor_tap_y - 0.5}] \
         [expr {$capacitor_x1 + 2.0}] [expr {$capacitor_tap_y + 0.5}]
@@ -306,24 +388,8 @@ widen_span bias_span $capacitor_net $capacitor_tap_x
 
 tap_bar psd psc $inner_x1 $bar2_y1 $inner_x2 $bar2_y2
 
-# nFET mirror pattern
+# nFET mirror rows, drains on two track heights; iref, nd and np share the lower one
 puts "ohmic_pair: nFET mirror"
-foreach name {XMN0 XMNP XMNF} {
-    if {[dev_get $name w] != [dev_get XMNB w] || [dev_get $name l] != [dev_get XMNB l]} {
-        error "mirror devices must share one unit size"
-    }
-}
-set mirror_roles [dict create centre [list XMN0 [dev_get XMN0 units]] \
-        fill [list XMNB [dev_get XMNB units]] bottom [list XMNF [dev_get XMNF units]] \
-        edge [list XMNP [dev_get XMNP units]]]
-set mirror_plan [mirror_plan $mirror_roles 6]
-set r 0
-foreach row $mirror_plan {
-    puts "  mirror row $r: [dict get $row left] | [dict get $row pairs] | [dict get $row right]"
-    incr r
-}
-
-# Mirror rows, drains on two track heights; iref, nd and np share the lower one
 set mirror_track_offsets [dict create vb 0.5 iref 1.3 nd 1.3 np 1.3]
 set mirror_trunks [dict create vb [list [expr {-$vb_x}] $vb_x] \
         iref [list [expr {-$iref_x}] $iref_x] nd [list [expr {-$nd_x}] $nd_x]]
