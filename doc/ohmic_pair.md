@@ -216,9 +216,9 @@ In the `signoff run` of 2026-12-24 the layout had no DRC violation, LVS matched 
 
 ### Drawing other sizes
 
-`layout/ohmic_pair.tcl` holds the cell's device table and its placement. The drawing helpers, the core pattern and the mirror planner are in `layout/helpers.tcl`, which every cell script sources. The planners need no Magic, so `make test` runs them in `tclsh`.
+`layout/ohmic_pair.tcl` holds the cell's device table and its placement. The drawing helpers, the core pattern, the mirror planner and the row planner are in `layout/helpers.tcl`, which every cell script sources. The planners need no Magic, so `make test` runs them in `tclsh`. It also draws changed tables, counts the gates of each size in the written GDS with KLayout's Python, and checks there that the core array and every mirror row are centred on x = 0 within the 5 nm grid.
 
-When you change a unit count in the table, change the same `mult` in the schematic. The generator then draws the new count exactly, or it stops with an error before it writes a GDS.
+When you change a unit count in the table, change the same `mult` in the schematic. The generator then draws the new count exactly, or it stops with an error that names the device and its count. It plans the core pattern, the pFET bias row, the folded stage row and the mirror rows before it creates the cell, so a table that these plans refuse writes no GDS and draws nothing. It also stops on a device in the table that no part of the layout draws.
 
 | Devices | How the count is drawn | The generator stops when |
 |---|---|---|
@@ -226,8 +226,19 @@ When you change a unit count in the table, change the same `mult` in the schemat
 | MN0, MNB | pairs on a shared drain, at most six pairs a row; MN0's pairs at the middle of the upper rows, taken from the mirror's middle outwards, and MNB in the rest | the mirror devices differ in size |
 | MNF | rows of its own at the bottom, because its drain `nd` shares a track height with `iref` | |
 | MNP | the left end of the last row | it has more than 12 units, or its `np` track would run into the `nd` track (11 units do) |
+| MPL, MPD, MPB | one single-finger device for each unit, side by side between the row's two dummies, in the order MPL, MPD, MPB, each wired as the single unit is | the three differ in size, or the row pushes the folded stage past its limit |
+| MC, MB, MK, MX | one single-finger device for each unit, side by side after MS, each wired as the single unit is | the folded stage row ends less than 1 µm left of the capacitor's top-plate tap |
+| MS | one device at the first stage position, the only one whose drain reaches the `vdd` tap on m1 | its count is not 1 |
+| MV | one device with one finger for each unit | its n-well comes within 0.13 µm of the folded stage's p-tap bar |
+| CM | one plate of W × L | its count is not 1 (change W and L for another capacitance) |
+
+The folded stage row follows the pFET bias row, so both rows share one limit. On this table the stage row ends at −1.77 µm and its limit lies at 13.25 µm. A unit of MPL, MPD or MPB takes 8.88 µm and a unit of MC, MB, MK or MX 2.98 µm, so MPL is drawn at 2 units and refused at 3, and MC is drawn at 6 and refused at 7. MV is drawn at 12 fingers and refused at 13. A copy with 13 fingers, drawn with that check taken out, had the p-tap bar closer than 0.13 µm to the n-well in Magic's DRC (diff/tap.11).
+
+MV's fingers match the schematic's `mult` in LVS. In the runs below, the extraction held one 20/0.25 µm device for each of MV's ten fingers, and LVS matched them, combined in parallel, with the schematic's `mult=10`.
 
 An odd count leaves one finger at a row end, with a separate dummy beyond it: MNB's on the first row's left, MNF's on the last row's right, and MN0's on the free end nearest the middle. A bottom row with fewer than two pairs takes pairs of MNB, so that its gate bus reaches an `iref` trunk. Where the mirror ends above the capacitor, the outer ring runs under the capacitor instead. The generator also stops on a mirror row that does not fit 1 µm inside the p-taps (at W = 2 µm, L = 11 µm is drawn and L = 11.1 µm is refused) and on a gate bus that reaches no `iref` trunk.
+
+A copy of the cell with MPL at 2 units in the table and `mult=2` in the schematic passed DRC and LVS, with 19 devices and 8 ports matched, in the `signoff run --only drc,lvs` of 2026-12-24 on that copy. Its cell size stayed at 174.68 µm × 93.96 µm (16,436 µm²), because the stage row still ends inside its limit, at 7.11 µm. The same run on this table also passed both.
 
 Three copies of the cell, each with one count changed in both the table and the schematic, went through `make all` and a whole `signoff run` on 2026-12-24. Each passed DRC, LVS and the extraction. MNB sets the sinks' current, so the first two copies missed the ratio rows, as they should. The MN0 copy met them, and the spec rows that it failed are the rows of parts not built yet, as on the drawn cell.
 
