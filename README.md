@@ -32,7 +32,7 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | xschem | schematics and netlists, with the kit's symbols |
 | Magic | layout, with the kit's device generators |
 | tclsh | the tests of the layout planners in `layout/helpers.tcl` (Debian package tcl) |
-| netgen, KLayout | LVS and DRC inside `signoff` |
+| netgen, KLayout | LVS and DRC inside `signoff`; the layout tests read the drawn gates back from the GDS with KLayout's Python (`$PYTHON_EXE`, by default `/opt/eda/bin/python`) |
 | ngspice | operating points and testbenches |
 | Python 3.11 with numpy, scipy, sympy, docutils and pytest | the sizing tool, the operating-point runner, the review table reader and the tests (`requirements.txt`) |
 | SKY130A under `$PDK_ROOT` | models, symbols and technology files |
