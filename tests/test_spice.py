@@ -100,6 +100,16 @@ def test_multiplier_that_is_not_a_number_fails():
         spice.read_devices(CARD.format(count="nan"))
 
 
+@pytest.mark.parametrize("card", [
+    CARD.format(count="inf"), CARD.format(count=1).replace("w=20", "w=inf"),
+    CARD.format(count=1).replace("l=2", "l=inf"),
+])
+def test_infinite_size_fails(card):
+    print(f"spice: {card.strip()}", flush=True)
+    with pytest.raises(ProbiasError, match="non-positive size"):
+        spice.read_devices(card)
+
+
 # Device cards by instance name
 
 BY_NAME = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n"
@@ -110,3 +120,13 @@ BY_NAME = ("XM1 outp inp vs vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=16\n"
 def test_non_positive_size_by_name_fails(count):
     with pytest.raises(ProbiasError, match="non-positive"):
         spice.replica_ratio_by_name(BY_NAME.format(count=count))
+
+
+@pytest.mark.parametrize("field, value", [
+    ("W", "0"), ("W", "-20"), ("W", "inf"), ("L", "0"), ("L", "-2"), ("L", "nan"), ("L", "inf"),
+])
+def test_bad_width_or_length_by_name_fails(field, value):
+    card = BY_NAME.format(count=8).replace({"W": "W=20", "L": "L=2"}[field], f"{field}={value}")
+    print(f"spice: XM1 and XMR with {field}={value}", flush=True)
+    with pytest.raises(ProbiasError, match="non-positive size"):
+        spice.device_widths(card)
