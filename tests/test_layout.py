@@ -466,7 +466,14 @@ def test_generator_draws_each_unit_of_the_rows(today, tmp_path, changes, key, ad
     ({"XMPL": {"l": 0}}, "XMPL: W and L must be positive numbers, not 2 and 0"),
     ({"XMC": {"l": -1}}, "XMC: W and L must be positive numbers, not 8 and -1"),
     ({"XMPB": {"w": 4}}, "pFET bias devices must share one unit size"),
+    ({"XMPB": {"l": 4}}, "pFET bias devices must share one unit size"),
     ({"XMC": {"source": "vdd"}}, "XMC: a vdd terminal must be on the first stage device"),
+    ({"XMC": {"gate": "vdd"}}, "XMC: a vdd terminal must be on the first stage device"),
+    ({"XMK": {"drain": "vdd"}}, "XMK: a vdd terminal must be on the first stage device"),
+    ({"XMC": {"units": 6, "l": 1.03}}, "XMPL 1, XMPD 1, XMPB 1, XMS 1, XMC 6, XMB 1, XMK 1, XMX 1 units: the pFET bias "
+                                       "and folded stage rows end at 13.31 um, past 13.25 um"),
+    ({"XMV": {"units": 13, "l": 0.23}}, "XMV: 13 units, but its n-well reaches down to -40.98 um, less than 0.13 um "
+                                        "above the stage's p-tap bar at -41.03 um"),
 ])
 def test_generator_refuses_before_drawing(tmp_path, changes, message):
     print(f"layout: draw with {changes}", flush=True)
@@ -477,6 +484,19 @@ def test_generator_refuses_before_drawing(tmp_path, changes, message):
     assert message in output, output
     assert "ohmic_pair: creating cell" not in output
     assert not (folder / LAYOUT).exists()
+
+
+# Each table lies just inside a limit that the case above passes by less than 0.1 um
+@pytest.mark.parametrize("changes", [
+    {"XMC": {"units": 6, "l": 1.015}},
+    {"XMV": {"units": 13, "l": 0.22}},
+])
+def test_generator_draws_just_inside_the_row_limits(tmp_path, changes):
+    print(f"layout: draw with {changes}", flush=True)
+    folder = copy_layout(tmp_path, changes)
+    result = draw(folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (folder / LAYOUT).stat().st_size > 0
 
 
 def test_generator_refuses_a_device_it_does_not_draw(tmp_path):
