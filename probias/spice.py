@@ -98,6 +98,12 @@ def deck_text(path):
 
 # Devices by instance name
 
+def check_sizes(sizes, card):
+    """Fail unless every size of a device card is a positive, finite number."""
+    if not all(math.isfinite(size) and size > 0 for size in sizes):
+        raise ProbiasError(f"non-positive size on {card!r}")
+
+
 def device_widths(netlist_text):
     """Return {instance: (total width, length)} of the MOS devices."""
     devices = {}
@@ -110,8 +116,7 @@ def device_widths(netlist_text):
             sizes = [float(fields["W"]), float(fields.get("m", 1)), float(fields["L"])]
         except (KeyError, ValueError):
             raise ProbiasError(f"no W, L or m on {line.strip()!r}") from None
-        if not all(math.isfinite(size) and size > 0 for size in sizes):
-            raise ProbiasError(f"non-positive size on {line.strip()!r}")
+        check_sizes(sizes, line.strip())
         devices[match.group(1).upper()] = (sizes[0] * sizes[1], sizes[2])
     return devices
 
@@ -157,8 +162,7 @@ def read_devices(text):
             count = float(fields.get("m", 1))
         except (KeyError, ValueError):
             raise ProbiasError(f"no usable W, L or m on {card!r}") from None
-        if not all(math.isfinite(size) and size > 0 for size in (width, length, count)):
-            raise ProbiasError(f"non-positive size on {card!r}")
+        check_sizes((width, length, count), card)
         drain, gate, source, bulk = (net_name(net) for net in match.group(2, 3, 4, 5))
         devices.append({"name": match.group(1).lower(), "kind": match.group(7).lower(), "drain": drain,
                         "gate": gate, "source": source, "bulk": bulk, "squares": width / length * count})
