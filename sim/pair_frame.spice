@@ -3,7 +3,7 @@
 * and bias_ramp to ramp vdd and iref up from zero in a transient. The frame's
 * own parameter names are kept apart from signoff's, because a .param later in
 * the deck overrides the header's.
-.param iref_value=75n bias_start=1 bias_ramp=1n
+.param iref_value=37.5n bias_start=1 bias_ramp=1n
 
 vdd vdd 0 dc {vdd} pwl(0 {bias_start*vdd} {bias_ramp} {vdd})
 vss vss 0 0

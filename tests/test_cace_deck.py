@@ -71,4 +71,4 @@ def test_linrange_testbench_converts():
     assert deck.startswith("* linrange: converted from xschem/tb_linrange.sch")
     assert "CACE" not in deck
     assert not any(line.lower().startswith(".subckt") for line in deck.splitlines())
-    assert {".param vcm=0.15", ".param iref=75n", ".param vdrain=0"} <= set(deck.splitlines())
+    assert {".param vcm=0.15", ".param iref=37.5n", ".param vdrain=0"} <= set(deck.splitlines())

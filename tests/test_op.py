@@ -11,6 +11,9 @@ from probias import fit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "op"
+
+# reference current of the bias frame
+IREF = op.deck_conditions(op.deck_text())["iref"]
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
@@ -66,7 +69,7 @@ def test_parse_without_startup_current_fails():
 
 def test_conditions_of_the_operating_point_deck():
     conditions = op.deck_conditions(op.deck_text())
-    assert conditions["iref"] == pytest.approx(75e-9)
+    assert conditions["iref"] == pytest.approx(37.5e-9)
     assert conditions["design_mv"] == 300
     assert conditions["grid"] == [100, 150, 200, 250, 300, 350, 400]
 
@@ -334,13 +337,13 @@ def test_replica_current_is_the_folded_difference(typical):
     point, devices, _ = typical
     unit = devices["MN0"][0] / 4
     fold = devices["MNF"][0] / unit - devices["MNP"][0] / unit * devices["MPL"][0] / devices["MPD"][0]
-    assert point["i_replica"] == pytest.approx(75e-9 / 4 * fold, rel=0.05)
+    assert point["i_replica"] == pytest.approx(IREF / 4 * fold, rel=0.05)
 
 
 def test_bias_sink_is_the_mirror_ratio(typical):
     point, devices, _ = typical
     units = devices["MNB"][0] / devices["MN0"][0] * 4
-    assert point["i_bsat"] == pytest.approx(75e-9 / 4 * units, rel=0.05)
+    assert point["i_bsat"] == pytest.approx(IREF / 4 * units, rel=0.05)
 
 
 def test_rail_driver_feeds_the_three_branches(typical):
@@ -354,7 +357,7 @@ def test_rail_driver_feeds_the_three_branches(typical):
 def test_supply_carries_the_driver_and_the_pfet_mirror(typical):
     # MV, plus MPD, MPB and MPL at one unit of iref/4 each
     point, _, _ = typical
-    assert point["i_supply"] == pytest.approx(point["i_driver"] + 3 * 75e-9 / 4, rel=0.01)
+    assert point["i_supply"] == pytest.approx(point["i_driver"] + 3 * IREF / 4, rel=0.01)
 
 
 def test_fold_node_sits_below_the_reference_diode(typical):
@@ -368,8 +371,8 @@ def test_fold_node_sits_below_the_reference_diode(typical):
         return float(row["ut_mv"]) / 1e3 / float(row["kappa"]) * math.log(density / (float(row["i0_na"]) * 1e-9))
 
     width, length = devices["MN0"]
-    gate_x = gate(short, 75e-9 / 4 / (8 / 1))
-    gate_ref = gate(long, 75e-9 / (width / length))
+    gate_x = gate(short, IREF / 4 / (8 / 1))
+    gate_ref = gate(long, IREF / (width / length))
     print(f"op: vref - nd {1e3 * (point['vref'] - point['nd']):.1f} mV, "
           f"hand {1e3 * (gate_ref - gate_x):.1f} mV", flush=True)
     assert point["vref"] - point["nd"] == pytest.approx(gate_ref - gate_x, rel=0.3)

@@ -14,6 +14,9 @@ import op
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "probes"
+
+# reference current of the bias frame
+IREF = op.deck_conditions(op.deck_text())["iref"]
 sys.path.insert(0, str(ROOT / "sim" / "probes"))
 import run as probes  # noqa: E402
 
@@ -163,13 +166,13 @@ def test_follower_figures_match_lone_devices(follower_run):
     # printed vtop, vb and vs must carry tail_share of 33/4 iref
     values, folder = follower_run
     deck = (CASES / "lone_follower.spice").read_text().replace(
-        ".param vtop=1 vb=0.3 vs=1 vsd_mr=0.1 vcm=0.25",
+        ".param vtop=1 vb=0.3 vs=1 vsd_mr=0.1 vcm=0.25 iref_value=75n",
         f".param vtop={values['vtop']} vb={values['vb']} vs={values['vs']} "
-        f"vsd_mr={values['mr_vsd_mv'] / 1000} vcm=0.25")
+        f"vsd_mr={values['mr_vsd_mv'] / 1000} vcm=0.25 iref_value={IREF}")
     (folder / "lone_follower.spice").write_text(deck)
     print("probes: lone MR, MT and mirror unit at the follower's voltages", flush=True)
     lone = printed(op.run_ngspice(folder, "lone_follower.spice", "lone_follower.log"))
     print(f"probes: replica {lone['i_replica'] * 1e9:.3f} nA, sink {lone['i_sink'] * 1e9:.3f} nA, "
-          f"tail {lone['i_tail'] / (33 / 4 * 75e-9):.4f} of I_b,sat", flush=True)
+          f"tail {lone['i_tail'] / (33 / 4 * IREF):.4f} of I_b,sat", flush=True)
     assert lone["i_replica"] == pytest.approx(lone["i_sink"], rel=0.02)
-    assert lone["i_tail"] / (33 / 4 * 75e-9) == pytest.approx(values["tail_share"], rel=0.02)
+    assert lone["i_tail"] / (33 / 4 * IREF) == pytest.approx(values["tail_share"], rel=0.02)

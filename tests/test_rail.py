@@ -10,6 +10,9 @@ from probias import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rail"
+
+# reference current of the bias frame
+IREF = op.deck_conditions(op.deck_text())["iref"]
 sys.path.insert(0, str(ROOT / "sim" / "benches"))
 import rail  # noqa: E402
 
@@ -211,7 +214,7 @@ def test_rail_figures_agree_with_the_operating_point_runner(typical, operating_p
     # vtop at the bench's own common mode, MR's V_SD from vtop and nd, and the tail over MNB's units of iref
     values, width = typical
     point = operating_point
-    design_ibsat = width["MNB"][0] / width["MN0"][0] * 75e-9
+    design_ibsat = width["MNB"][0] / width["MN0"][0] * IREF
     print(f"rail: vtop {values['vtop']:.5f} V against {point['vtop']:.5f} V, "
           f"tail share {values['tail_share']:.4f} against {point['i_tail'] / design_ibsat:.4f}", flush=True)
     assert values["vtop"] == pytest.approx(point["vtop"], abs=1e-4)

@@ -14,6 +14,9 @@ from probias import spice
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "sim" / "benches" / "startup.spice"
 CASES = ROOT / "tests" / "cases" / "startup"
+
+# reference current of the bias frame
+IREF = op.deck_conditions(op.deck_text())["iref"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -102,7 +105,7 @@ def test_missing_cell_fails(tmp_path):
 def test_rail_slews_at_the_fold_current_over_the_miller_capacitor(tmp_path, simulation_netlist):
     text = simulation_netlist.read_text()
     width = {name: size[0] for name, size in spice.device_widths(text).items()}
-    fold_current = 75e-9 * width["MNP"] / width["MN0"] * width["MPL"] / width["MPD"]
+    fold_current = IREF * width["MNP"] / width["MN0"] * width["MPL"] / width["MPD"]
     plate = re.search(r"^XCM ng vtop sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)", text, re.M)
     # 2 fF per square micrometre, plus the kit's 0.15 um growth of each side
     capacitance = 2e-15 * (float(plate.group(1)) + 0.15) * (float(plate.group(2)) + 0.15)

@@ -23,7 +23,7 @@ C {devices/gnd.sym} 80 -330 0 0 {name=l1 lab=GND}
 C {devices/vsource.sym} 180 -360 0 0 {name=Vvss value=0 savecurrent=false}
 C {devices/lab_pin.sym} 180 -390 0 0 {name=p10 sig_type=std_logic lab=vss}
 C {devices/gnd.sym} 180 -330 0 0 {name=l2 lab=GND}
-C {devices/isource.sym} 280 -360 0 0 {name=Iref value=CACE\{iref=75n\}}
+C {devices/isource.sym} 280 -360 0 0 {name=Iref value=CACE\{iref=37.5n\}}
 C {devices/lab_pin.sym} 280 -390 0 0 {name=p11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -330 0 0 {name=p12 sig_type=std_logic lab=iref}
 C {devices/vsource.sym} 380 -360 0 0 {name=Vcm value=CACE\{vcm=0.15\} savecurrent=false}

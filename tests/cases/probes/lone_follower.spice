@@ -3,7 +3,7 @@
 * voltages it printed, beside one unit of the nFET mirror that sinks MR.
 
 .include corner.spice
-.param vtop=1 vb=0.3 vs=1 vsd_mr=0.1 vcm=0.25
+.param vtop=1 vb=0.3 vs=1 vsd_mr=0.1 vcm=0.25 iref_value=75n
 
 XMR ng g vtop vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=2
 XMT vs vb vtop vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 m=32
@@ -14,7 +14,7 @@ vg g 0 {vcm}
 vvb vb 0 {vb}
 vvs vs 0 {vs}
 vng ng 0 {vtop - vsd_mr}
-iref 0 iref 75n
+iref 0 iref {iref_value}
 
 .control
 op
