@@ -1,5 +1,6 @@
 """Kit models and specification corners."""
 
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -49,6 +50,22 @@ def load_corners(path=LIMITS):
             raise ProbiasError(f"corner {corner['name']} listed twice")
         names.add(corner["name"])
     return corners
+
+
+def spec_limit(row, key, path=LIMITS):
+    """Return one bound ("min" or "max") of a [[spec]] row of the specification."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ProbiasError(f"cannot read the rows of {path}: {error}") from None
+    found = [entry for entry in rows if isinstance(entry, dict) and entry.get("name") == row]
+    if len(found) != 1:
+        raise ProbiasError(f"{path} has {len(found)} rows named {row}, not one")
+    value = found[0].get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ProbiasError(f"row {row} of {path} has no numeric {key}")
+    return float(value)
 
 
 def find_corner(name, corners=None):

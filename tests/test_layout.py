@@ -504,8 +504,9 @@ def test_generator_refuses_a_device_it_does_not_draw(tmp_path):
     folder = copy_layout(tmp_path, {})
     script = folder / "layout" / "ohmic_pair.tcl"
     text = script.read_text()
-    row = "    {XCM  mim  40   40   1  ng   -    vtop -}\n"
-    assert text.count(row) == 1
+    rows = re.findall(r"^ *\{XCM .*\}\n", text, re.M)
+    assert len(rows) == 1
+    row = rows[0]
     script.write_text(text.replace(row, row + "    {XMQ  nfet 8    1    1  vbn  vbn  nx   vss}\n"))
     result = draw(folder)
     assert result.returncode != 0

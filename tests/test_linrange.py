@@ -453,7 +453,7 @@ def test_cell_without_replica_fails(tmp_path):
 AC_DECK = """* ohmic_pair small-signal G_m at dVin = 0, both tail modes
 .include {header}
 .include {netlist}
-.param vcm=0.15 iref=75n
+.param vcm=0.15 iref={iref}
 xdut vdd vss inp inn vcm outp outn iref ohmic_pair
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
@@ -488,7 +488,9 @@ def tt_runs(tmp_path_factory, simulation_netlist):
     header.write_text("\n".join(op.corner_lines(op.find_corner("tt_27_1v8"))) + "\n")
     print("linrange: sweep and small-signal G_m at tt")
     values = linrange.run(header, simulation_netlist, folder)
-    (folder / "ac.spice").write_text(AC_DECK.format(header=header, netlist=simulation_netlist))
+    # the converted deck's own reference current
+    iref = op.deck_parameters(linrange.DECK.read_text())["iref"]
+    (folder / "ac.spice").write_text(AC_DECK.format(header=header, netlist=simulation_netlist, iref=iref))
     output = op.run_ngspice(folder, "ac.spice", "ac.log")
     return values, output
 
@@ -570,3 +572,55 @@ def test_tail_ratio_falls_short_by_mt_against_md(tmp_path, tt_runs, rail_run, si
           f"I(MT)/I(MD) {figure['mt_over_md']:.4f}")
     assert figure["mt_vsd"] < figure["md_vsd"] - 0.3
     assert values["tail_ratio"] / rail_run["ibsat_over_it"] == pytest.approx(figure["mt_over_md"], abs=0.003)
+
+
+# Yield figure
+
+@pytest.mark.parametrize("ratio, expected", [(3.0, 1.0), (3.0001, 1.0), (2.9999, 0.0), (0.0, 0.0), (5.8, 1.0)])
+def test_v5_holds_at_and_around_the_bound(ratio, expected):
+    assert linrange.v5_holds(ratio, 3.0) == expected
+
+
+@pytest.mark.parametrize("ratio, least", [(math.nan, 3.0), (3.0, math.nan), (math.inf, 3.0)])
+def test_v5_holds_refuses_a_non_finite_value(ratio, least):
+    with pytest.raises(linrange.BenchError, match="cannot compare"):
+        linrange.v5_holds(ratio, least)
+
+
+def test_yield_bound_is_the_specification_row():
+    assert linrange.spec_limit("v5_ratio", "min") == 3.0
+    assert linrange.spec_limit("v5_ratio", "min", CASES / "limits_good.toml") == 3.0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("limits_garbled.toml", "cannot read"),
+    ("limits_absent.toml", "cannot read"),
+    ("limits_no_row.toml", "0 rows named v5_ratio"),
+    ("limits_two_rows.toml", "2 rows named v5_ratio"),
+    ("limits_no_min.toml", "no numeric min"),
+    ("limits_text_min.toml", "no numeric min"),
+    ("limits_nan_min.toml", "no numeric min"),
+])
+def test_bad_limits_fail(case, message):
+    print(f"linrange: yield bound from {case}")
+    with pytest.raises(linrange.BenchError, match=message):
+        linrange.spec_limit("v5_ratio", "min", CASES / case)
+
+
+def test_run_with_unreadable_limits_fails(tmp_path, stand_in_ngspice):
+    # the sweeps measure, and the run still fails on the bound
+    folder = tmp_path / "run"
+    folder.mkdir()
+    header, deck = tmp_path / "header.spice", tmp_path / "linrange.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck.write_text(DECK_TEXT + "\n")
+    source = tmp_path / "source"
+    source.mkdir()
+    script = "".join(f"cp {render(name, source)} linrange_{mode}.txt\n"
+                     for name, mode in zip(("ohmic_design", "tanh_fine"), linrange.MODES))
+    stand_in_ngspice(script + "exit 0\n")
+    netlist = ROOT / "tests" / "cases" / "rail" / "flat_cell.spice"
+    values = linrange.run(header, netlist, folder, deck, CASES / "limits_good.toml")
+    assert values["v5_holds"] == 1.0 and values["v5_ratio"] > 3
+    with pytest.raises(linrange.BenchError, match="cannot read"):
+        linrange.run(header, netlist, folder, deck, CASES / "limits_garbled.toml")

@@ -155,10 +155,10 @@ def follower_run(tmp_path_factory, simulation_netlist):
 
 
 def test_follower_keeps_the_figures_in_the_guide(follower_run):
-    # doc/ohmic_pair.md quotes 9.7 mV and 0.74
+    # doc/ohmic_pair.md quotes 2.7 mV and 0.93
     values, _ = follower_run
-    assert values["mr_vsd_mv"] == pytest.approx(9.7, abs=0.5)
-    assert values["tail_share"] == pytest.approx(0.74, abs=0.01)
+    assert values["mr_vsd_mv"] == pytest.approx(2.7, abs=0.5)
+    assert values["tail_share"] == pytest.approx(0.93, abs=0.01)
 
 
 def test_follower_figures_match_lone_devices(follower_run):

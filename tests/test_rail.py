@@ -193,7 +193,7 @@ def test_ratio_follows_the_unit_counts(typical):
     hand = (width["MNB"][0] / unit) / (k * fold)
     print(f"rail: ratio {values['ibsat_over_it']:.3f}, from the unit counts {hand:.3f}", flush=True)
     assert values["ibsat_over_it"] == pytest.approx(hand, rel=0.04)
-    assert values["i_replica_na"] == pytest.approx(75 / 4 * fold, rel=0.04)
+    assert values["i_replica_na"] == pytest.approx(1e9 * IREF / 4 * fold, rel=0.04)
 
 
 @pytest.fixture(scope="module")

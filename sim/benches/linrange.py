@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 from probias import ProbiasError as BenchError  # noqa: E402
+from probias.kit import LIMITS, spec_limit  # noqa: E402
 from probias.curves import transconductance, v5, zero_index  # noqa: E402
 from probias.spice import (PARAM_CARD, command_main, current_vectors, deck_parameters, find_group,  # noqa: E402
                            join_continuations, param_assignments, read_devices, replica_ratio_by_group,
@@ -21,7 +22,7 @@ MIN_POINTS = 21
 SPAN = 0.4
 FIGURES = ("v5_ratio", "v5_ohmic_mv", "v5_saturated_mv", "vl_ohmic_mv", "vl_saturated_mv", "vl_ratio", "ibsat_na",
            "gm0_ohmic_ns", "gm0_saturated_ns", "gm0_over_max_ohmic", "gm0_over_max_saturated",
-           "vtop_ohmic", "vtop_saturated", "replica_drift_pct", "it_na", "tail_ratio")
+           "vtop_ohmic", "vtop_saturated", "replica_drift_pct", "it_na", "tail_ratio", "v5_holds")
 
 
 # Sweep files
@@ -130,6 +131,13 @@ def figures(ohmic, saturated, k):
     }
 
 
+def v5_holds(ratio, least):
+    """Return 1.0 when the V_5% ratio meets the specification's least value, else 0.0."""
+    if not (math.isfinite(ratio) and math.isfinite(least)):
+        raise BenchError(f"cannot compare a V_5% ratio of {ratio} with {least}")
+    return 1.0 if ratio >= least else 0.0
+
+
 # Deck
 
 def header_parameters(header_text):
@@ -175,7 +183,7 @@ def build_deck(header, netlist, devices, deck_text):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
-def run(header, netlist, folder, deck_path=DECK):
+def run(header, netlist, folder, deck_path=DECK, limits=LIMITS):
     folder = Path(folder)
     deck_path = Path(deck_path)
     if not deck_path.is_file():
@@ -186,7 +194,11 @@ def run(header, netlist, folder, deck_path=DECK):
     (folder / "linrange.spice").write_text(build_deck(header, netlist, devices, deck_path.read_text()))
     run_ngspice(folder, "linrange.spice", "linrange.log", "linrange")
     ohmic, saturated = (measure(read_sweep(folder / f"linrange_{mode}.txt")) for mode in MODES)
-    return figures(ohmic, saturated, replica_ratio_by_group(devices))
+    values = figures(ohmic, saturated, replica_ratio_by_group(devices))
+
+    # 0/1 figure of the yield row, against the specification's own v5_ratio bound
+    values["v5_holds"] = v5_holds(values["v5_ratio"], spec_limit("v5_ratio", "min", limits))
+    return values
 
 
 def main():

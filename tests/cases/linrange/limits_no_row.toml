@@ -1,0 +1,3 @@
+[[spec]]
+name = "tail_ratio"
+min = 3.8

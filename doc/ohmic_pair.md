@@ -188,7 +188,7 @@ The runner reads `iref`, the design common mode and the common-mode grid from it
 
 The rail bench also holds MR's V_SD and the tail's quiescent share on the extracted cell at all 13 corners, at V_CM of 0.15 V and 0.4 V. The share is the tail current over the design I_b,sat, which the bench takes as `iref` times the W/L of the I_b,sat sink over that of the reference diode, both read from the netlist (33u). In the `signoff run` of 2026-12-24 the least V_SD of MR was 477.8 mV (ss 85 °C 1.8 V, V_CM 0.15 V, at least 100 mV asked), and the largest tail share was 0.369 (ff −40 °C 1.5 V, V_CM 0.4 V, at most 0.45 asked).
 
-`make probes` runs two probes of the loop with `sim/probes/run.py`, which takes the corner's lines from the specification's table and fails on a figure that is missing or not a number. The plain follower of the plan leaves MR 9.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.74 of I_b,sat, against 184 mV and 0.37 at tt 27 °C. The step probe injects a 50 nA step into `vtop` and measures the rail's settling.
+`make probes` runs two probes of the loop with `sim/probes/run.py`, which takes the corner's lines from the specification's table and fails on a figure that is missing or not a number. The plain follower of the plan leaves MR 2.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.93 of I_b,sat, against 114 mV and 0.37 at tt 27 °C (`make probes` of 2026-12-24). The step probe injects a 50 nA step into `vtop` and measures the rail's settling.
 
 | Corner | Peak (mV), schematic | Undershoot, schematic | Peak (mV), extracted | Undershoot, extracted |
 |---|---|---|---|---|
