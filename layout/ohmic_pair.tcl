@@ -21,7 +21,7 @@ set device_table {
     {XMNP nfet 2    8    1  np   iref vss  vss}
     {XMNF nfet 2    8    9  nd   iref vss  vss}
     {XMNB nfet 2    8    33 vb   iref vss  vss}
-    {XCM  mim  34   34   1  ng   -    vtop -}
+    {XCM  mim  37   37   1  ng   -    vtop -}
 }
 set cell_name ohmic_pair
 set gds_path build/layout/ohmic_pair.gds

@@ -404,7 +404,7 @@ C {devices/ipin.sym} 120 -1000 0 0 {name=p5 lab=vcm}
 C {devices/ipin.sym} 120 -960 0 0 {name=p6 lab=iref}
 C {devices/opin.sym} 160 -920 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} 160 -880 0 0 {name=p8 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -760 0 0 {name=CM W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -760 0 0 {name=CM W=37 L=37 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -790 0 1 {name=l18 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 1560 -730 0 1 {name=l44 sig_type=std_logic lab=vtop}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -340 0 0 {name=MS
