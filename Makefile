@@ -3,8 +3,10 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/ohmic_amp.toml
 NETLIST := build/netlist/ohmic_pair.spice
+EXTRACTED := build/extracted/ohmic_pair.spice
+EDGE_JOBS ?= 4
 
-.PHONY: all netlist layout op probes theory fit test signoff rc lock clean
+.PHONY: all netlist layout op edge probes theory fit test signoff rc lock clean
 
 all: netlist layout benches
 
@@ -14,6 +16,12 @@ include layout/layout.mk
 # operating points of the schematic, all corners
 op: $(NETLIST)
 	$(PYTHON) sim/op.py --netlist $(NETLIST) --report doc/ohmic_pair_op.md
+
+# flatness edge of the extracted cell: MNB's width stepped at the -40 C corners
+# and four warm ones, one linrange run a step
+edge: all
+	signoff extract $(CONFIG) ohmic_pair
+	$(PYTHON) sim/edge.py --netlist $(EXTRACTED) --jobs $(EDGE_JOBS) --report doc/ohmic_pair_edge.md
 
 # design probes: the plain follower at ff 85 C 1.8 V and tt, the rail loop step
 # at five corners and the power-up at three ramp times; each run gets a folder
