@@ -200,8 +200,9 @@ def point_name(corner, vcm):
     return f"{corner['name']}_vcm{round(1000 * vcm)}"
 
 
-def run_point(corner, vcm, netlist_text, out_dir, iref=None, bench=linrange.run, stop=None, **walk):
+def run_point(corner, vcm, netlist_text, out_dir, iref=None, bench=None, stop=None, **walk):
     """Return the edge of one corner and common mode, each step run in its own folder."""
+    bench = bench or linrange.run
     name = point_name(corner, vcm)
     header = header_text(corner, vcm, iref)
 
@@ -237,7 +238,7 @@ def study_points(corners):
     return points
 
 
-def evaluate(points, netlist_text, out_dir, jobs, iref=None, bench=linrange.run, **walk):
+def evaluate(points, netlist_text, out_dir, jobs, iref=None, bench=None, **walk):
     """Return {point name: result} in the order of the points; the first failure stops the study."""
     stop = threading.Event()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
