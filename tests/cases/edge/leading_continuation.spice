@@ -1,0 +1,2 @@
++ w=2 l=8
+X0 vb iref vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=8

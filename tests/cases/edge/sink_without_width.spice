@@ -1,0 +1,6 @@
+* flat cell with a sink unit that gives no W
+.subckt ohmic_pair vdd vss inp inn vcm outp outn iref
+X0 vb iref vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=8
+X1 vss iref vb vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29
++ as=0.29 ps=2.29 l=8
+.ends
