@@ -243,6 +243,12 @@ def test_points_of_the_study():
     assert names[12:] == ["tt_27_1v8_vcm400", "tt_85_1v8_vcm400", "ss_85_1v8_vcm400", "ff_85_1v8_vcm400"]
 
 
+def test_point_listed_twice_fails(tmp_path):
+    point = (find_corner("tt_27_1v8"), 0.4)
+    with pytest.raises(edge.EdgeError, match="listed twice: tt_27_1v8_vcm400"):
+        edge.evaluate([point, point], FLAT_CELL.read_text(), tmp_path, 2, bench=closed_form_bench())
+
+
 def test_corners_without_a_cold_one_fail():
     warm = [corner for corner in load_corners() if float(corner["temp"]) != -40]
     with pytest.raises(edge.EdgeError, match="no -40 C corner"):

@@ -13,6 +13,7 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | `make` | builds every netlist, layout and converted testbench deck from source with the default specification, into `build/` |
 | `make test` | runs the tests |
 | `make op` | runs the operating point of the schematic at all 13 corners and writes `doc/ohmic_pair_op.md` |
+| `make edge` | extracts the cell with `signoff extract` and steps MNB's width at each −40 °C corner (V_CM 0.15 V and 0.4 V) and four warm corners (0.4 V) with the linrange bench, to find the I_b,sat/I_t at which G_m(0) falls 5 % below the peak, into `doc/ohmic_pair_edge.md` (`sim/edge.py`) |
 | `make theory` | runs `python -m probias theory`: the closed forms of the pair, V_5% of both tail modes and the thesis figures, recomputed |
 | `make fit` | runs `python -m probias fit`: U_T, κ, I_0 and an EKV model for every device and length of the schematics at all 13 corners, into `data/fits.csv` |
 | `make probes` | runs the design probes of the rail driver with `sim/probes/run.py` (the plain follower, a load step on `vtop` at five corners, and the power-up at three supply ramp times at three corners) |
