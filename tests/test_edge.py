@@ -370,7 +370,7 @@ def test_weak_inversion_edge_lies_above_the_design_ratio(weak_edge):
 
 @pytest.mark.xfail(strict=False, reason="the kit's pFET carries about 5 % more at 10 mV of V_SD than "
                    "I_b,sat(1 - exp(-V/U_T)), so the ohmic tail acts as a larger ratio and the edge reads "
-                   "about 4.85, 6 % below the closed form")
+                   "4.87, 5.5 % below the closed form")
 def test_weak_inversion_edge_against_the_closed_form(weak_edge):
     # Allow 5 %: I_b,sat is read where MT has a few hundred mV of V_SD and I_t from MR at 0.65 V, not
     # the pair's 1 V, which move the ratio by up to 2.5 % each at L = 2 um (MT against MD); the pair's
