@@ -285,48 +285,90 @@ The saturated mode lowers both inputs by 150 mV and keeps `vcm`, so `vtop` stays
 | `replica_drift_pct` | (largest − least)/mean of MR's current over the sweep, the greater of the two modes (DR1) |
 | `it_na` | I_t, k times MR's current at ΔV_in = 0 of the saturated mode's sweep, with k the W/L of one input device over MR's, read from the netlist |
 | `tail_ratio` | `ibsat_na` over `it_na`, the I_b,sat/I_t of the analysis (DR8) |
+| `v5_holds` | 1 when `v5_ratio` meets the `min` of the specification's `v5_ratio` row, read from `signoff/ohmic_amp.limits.toml`, and 0 otherwise |
 
 A sweep file with a missing, cut, garbled or non-finite line, a sweep that does not reach −0.4 V and +0.4 V within half a step, a sweep without a point at 0 V, or a G_m that stays within 5 % to the end of the sweep stops the bench with an error. The bench deletes the sweep files of an earlier run before it starts ngspice, so a run that writes none fails. A parameter that the signoff header sets replaces the deck's default, whichever place it takes on a `.param` card with several names.
 
 ### Results
 
-Four rows use the bench on the extracted cell at all 13 corners: the specification's `v5_ratio` (at least 3) at the bench's own common mode, the floor of 0.15 V (DR3), and the project rows `v5_ratio_high_cm` (at least 3, V_CM = 0.4 V), `replica_drift` (at most 2 %, 0.15 V) and `replica_drift_high_cm` (at most 2 %, 0.4 V). All were met in the `signoff run` of 2026-12-24, with the figures below. The rows `tail_ratio` and `tail_ratio_high_cm` read the same runs, and `tail_ratio_spread` runs its own mismatch samples (see Tail ratio).
+Four rows use the bench on the extracted cell at all 13 corners: the specification's `v5_ratio` (at least 3) at the bench's own common mode, the floor of 0.15 V (DR3), and the project rows `v5_ratio_high_cm` (at least 3, V_CM = 0.4 V), `replica_drift` (at most 2 %, 0.15 V) and `replica_drift_high_cm` (at most 2 %, 0.4 V). All were met in the `signoff run` of 2026-12-24, with the figures below. The rows `tail_ratio` and `tail_ratio_high_cm` read the same runs. The mismatch rows `tail_ratio_spread` and `v5_yield` share their own samples (see Tail ratio and Yield under mismatch).
 
 A row of this bench without `at` runs at the deck's own common mode, 0.15 V, and shares its runs with `v5_ratio`. A row written with `at = {vcm = [0.15]}` would simulate every corner a second time, so the rows at the floor leave `at` out, and `tests/test_config.py` fails on a linrange row that writes out the deck's default.
 
 | Corner | Ratio, V_CM 0.15 V | V_5% ohmic (mV) | V_5% saturated (mV) | G_m(0)/G_m,max ohmic | Ratio, V_CM 0.4 V | V_5% ohmic (mV) | V_5% saturated (mV) | G_m(0)/G_m,max ohmic |
 |---|---|---|---|---|---|---|---|---|
-| tt 27 °C 1.8 V | 4.79 | 120.3 | 25.1 | 1.000 | 5.11 | 129.0 | 25.2 | 0.999 |
-| tt −40 °C 1.5 V | 5.86 | 129.9 | 22.2 | 0.962 | 6.08 | 134.8 | 22.2 | 0.951 |
-| tt −40 °C 1.8 V | 5.87 | 130.0 | 22.2 | 0.962 | 6.08 | 134.9 | 22.2 | 0.951 |
-| tt 85 °C 1.5 V | 5.15 | 128.9 | 25.0 | 1.000 | 5.48 | 138.0 | 25.2 | 0.998 |
-| tt 85 °C 1.8 V | 5.14 | 128.9 | 25.0 | 1.000 | 5.48 | 138.0 | 25.2 | 0.998 |
-| ss −40 °C 1.5 V | 5.85 | 129.7 | 22.2 | 0.963 | 6.07 | 134.6 | 22.2 | 0.952 |
-| ss −40 °C 1.8 V | 5.86 | 129.8 | 22.2 | 0.962 | 6.08 | 134.8 | 22.2 | 0.951 |
-| ss 85 °C 1.5 V | 5.13 | 128.5 | 25.1 | 1.000 | 5.47 | 137.7 | 25.2 | 0.998 |
-| ss 85 °C 1.8 V | 5.12 | 128.5 | 25.1 | 1.000 | 5.47 | 137.7 | 25.2 | 0.998 |
-| ff −40 °C 1.5 V | 5.87 | 130.1 | 22.2 | 0.962 | 6.09 | 135.0 | 22.2 | 0.951 |
-| ff −40 °C 1.8 V | 5.87 | 130.2 | 22.2 | 0.962 | 6.09 | 135.1 | 22.2 | 0.951 |
-| ff 85 °C 1.5 V | 5.17 | 129.3 | 25.0 | 1.000 | 5.50 | 138.3 | 25.1 | 0.998 |
-| ff 85 °C 1.8 V | 5.17 | 129.3 | 25.0 | 1.000 | 5.50 | 138.3 | 25.1 | 0.998 |
+| tt 27 °C 1.8 V | 4.62 | 106.7 | 23.1 | 1.000 | 4.99 | 115.6 | 23.2 | 1.000 |
+| tt −40 °C 1.5 V | 5.45 | 120.4 | 22.1 | 0.981 | 5.70 | 126.0 | 22.1 | 0.973 |
+| tt −40 °C 1.8 V | 5.45 | 120.4 | 22.1 | 0.981 | 5.70 | 126.0 | 22.1 | 0.973 |
+| tt 85 °C 1.5 V | 5.42 | 125.1 | 23.1 | 0.999 | 5.74 | 133.1 | 23.2 | 0.996 |
+| tt 85 °C 1.8 V | 5.42 | 125.1 | 23.1 | 0.999 | 5.74 | 133.0 | 23.2 | 0.996 |
+| ss −40 °C 1.5 V | 5.44 | 120.2 | 22.1 | 0.982 | 5.69 | 125.8 | 22.1 | 0.973 |
+| ss −40 °C 1.8 V | 5.44 | 120.2 | 22.1 | 0.982 | 5.69 | 125.8 | 22.1 | 0.973 |
+| ss 85 °C 1.5 V | 5.39 | 124.7 | 23.1 | 1.000 | 5.72 | 132.8 | 23.2 | 0.997 |
+| ss 85 °C 1.8 V | 5.39 | 124.7 | 23.1 | 1.000 | 5.72 | 132.7 | 23.2 | 0.997 |
+| ff −40 °C 1.5 V | 5.46 | 120.5 | 22.1 | 0.981 | 5.70 | 126.1 | 22.1 | 0.972 |
+| ff −40 °C 1.8 V | 5.46 | 120.5 | 22.1 | 0.981 | 5.70 | 126.1 | 22.1 | 0.973 |
+| ff 85 °C 1.5 V | 5.44 | 125.5 | 23.1 | 0.999 | 5.76 | 133.4 | 23.2 | 0.996 |
+| ff 85 °C 1.8 V | 5.44 | 125.4 | 23.1 | 0.999 | 5.76 | 133.3 | 23.2 | 0.996 |
 
 The saturated mode's G_m(0)/G_m,max is 1.000 at every corner. Over the same runs:
 
 | Figure | V_CM 0.15 V | V_CM 0.4 V |
 |---|---|---|
-| V_L ohmic | 226.9 mV (ss −40 °C 1.5 V) to 253.8 mV (ff 85 °C 1.5 V) | 233.4 mV to 260.2 mV |
-| V_L saturated | 95.4 mV (ff −40 °C 1.5 V) to 103.3 mV (ss 85 °C 1.5 V) | 95.5 mV to 103.7 mV |
-| V_L ratio | 2.33 (tt 27 °C) to 2.46 (ff 85 °C 1.5 V) | 2.38 to 2.51 |
-| I_b,sat | 570.1 nA to 586.5 nA | 591.0 nA to 606.1 nA |
-| G_m(0) ohmic | 2307 nS to 2516 nS | 2326 nS to 2536 nS |
+| V_L ohmic | 216.3 mV (ss −40 °C 1.5 V) to 245.7 mV (ff 85 °C 1.5 V) | 222.7 mV to 251.7 mV |
+| V_L saturated | 92.9 mV (ff −40 °C 1.5 V) to 96.6 mV (ss 85 °C 1.5 V) | 93.1 mV to 97.0 mV |
+| V_L ratio | 2.33 (ss −40 °C 1.5 V) to 2.55 (ff 85 °C 1.5 V) | 2.39 to 2.60 |
+| I_b,sat | 285.1 nA to 294.5 nA | 296.0 nA to 304.2 nA |
+| G_m(0) ohmic | 1197 nS (ss 85 °C 1.5 V) to 1321 nS (ff −40 °C 1.8 V) | 1207 nS to 1332 nS |
 | `vtop` ohmic minus saturated | at most 0.01 mV | at most 0.01 mV |
-| Replica drift | at most 0.190 % (tt −40 °C 1.5 V) | at most 0.418 % (ss 85 °C 1.5 V) |
+| Replica drift | at most 0.188 % (ff 85 °C 1.5 V) | at most 0.486 % (ff 85 °C 1.5 V) |
 
-The V_L ratio is 2.3 to 2.5 rather than the 3 of the weak-inversion closed form, because the saturated mode runs the pair at about three times the ohmic mode's density, where its effective κ is lower (the plan's section on κ_eff). V_5% gains more than V_L: the ratio is 4.8 to 6.1 against 5.4 in weak inversion.
+The V_L ratio is 2.3 to 2.6 rather than the 3 of the weak-inversion closed form, because the saturated mode runs the pair at about three times the ohmic mode's density, where its effective κ is lower (the plan's section on κ_eff). V_5% gains more than V_L: the ratio is 4.6 to 5.8 against 5.4 in weak inversion.
 
-At −40 °C, G_m of the ohmic mode already peaks away from zero: G_m(0)/G_m,max is 0.962 at V_CM = 0.15 V and 0.951 to 0.952 at 0.4 V, so at the top of the common-mode range the cell stands 0.1 % to 0.2 % above the line at which V_5% collapses to 0. The ratio of 6.1 there is measured on the far side of that peak. This is the flatness edge of DR18, whose mismatch row is not built yet. That row has no line in `signoff/pending`, because the locked list names none. V_5% at 27 °C and 85 °C has G_m(0)/G_m,max of 0.998 or more.
+At −40 °C, G_m of the ohmic mode peaks slightly away from zero. G_m(0)/G_m,max is 0.981 to 0.982 at V_CM = 0.15 V and 0.972 to 0.973 at 0.4 V, so the cell stands 2.2 % to 3.2 % above the line at which V_5% collapses to 0. At 27 °C and 85 °C it is 0.996 or more. The next two sections give the edge of that collapse and the yield under mismatch.
 
-The fault `tail_width_x4` makes MT four times as wide in the schematic and the layout and leaves MD alone, so I_b,sat/I_t is about 16. In the same run its V_5% ratio was 0 at all 13 corners: G_m(0) lies far below the peak (0.418 of it at tt 27 °C on the extracted cell, in a `signoff sim` run of the patched copy of 2026-12-24).
+The fault `tail_width_x4` makes MT four times as wide in the schematic and the layout and leaves MD alone, so I_b,sat/I_t is about 16. In the same run its V_5% ratio was 0 at all 13 corners, because G_m(0) lies far below the peak.
+
+### Flatness edge
+
+At −40 °C the pair runs in moderate inversion, and G_m(0) of the ohmic mode falls 5 % below the peak of G_m at a tail ratio well under the weak-inversion figure of 5.15 (DR18). A mismatch sample whose ratio lies above that edge loses its V_5% altogether.
+
+`make edge` measures the edge on the extracted cell. `sim/edge.py` writes a copy of the netlist in which every unit of MNB is widened by a factor f, in steps of 0.02, runs the linrange bench at each step, and interpolates the tail ratio at which G_m(0)/G_m,max of the ohmic mode crosses 0.95. Its generated report, [ohmic_pair_edge.md](ohmic_pair_edge.md), holds every point: the six −40 °C corners at V_CM of 0.15 V and 0.4 V, and tt 27 °C and tt, ss and ff 85 °C at 1.8 V and 0.4 V.
+
+The pair's density was set from two runs of the study on the same extracted netlist, `make edge` and `sim/edge.py --iref 75n`, both of 2026-12-24. The density is that of one side of the pair at balance, (I_t/2)/(W/L).
+
+| iref | Pair density | Edge at −40 °C | Design ratio at −40 °C | Least margin at −40 °C | Edge at 27 °C and 85 °C |
+|---|---|---|---|---|---|
+| 75 nA (the first cell) | 0.47 nA per square | 3.990 to 3.999 | 3.828 to 3.986 | +0.3 % (ff 1.8 V, V_CM 0.4 V) | 4.946 to 4.951 |
+| 37.5 nA (this cell) | 0.23 nA per square | 4.306 to 4.318 | 3.832 to 3.996 | +8.0 % (ff 1.5 V, V_CM 0.4 V) | 4.905 to 5.103 |
+
+The margin is the edge over the design ratio, less 1, and it must cover 4 σ of the ratio's mismatch. The tail ratio's spread over 40 samples is at most 1.37 % (`tail_ratio_spread` in the `signoff run` of 2026-12-24), so 4 σ is 5.5 %. This cell keeps 8.0 % to 8.2 % at V_CM 0.4 V and 12.2 % to 12.4 % at 0.15 V at every −40 °C corner. At −40 °C the edge hardly moves with process or supply, so the margin follows the design ratio, which rises by about 0.15 from the bottom to the top of the common-mode range.
+
+The density was lowered by the current and not by the width, so the cell keeps its area (DR20). Halving I_t also halves G_m1 and with it the amplifier's C_c (see Use in ohmic_amp). It halves the current that slews the Miller capacitor CM at start-up too, so CM was made smaller. These variants were tried on 2026-12-24, with the startup bench (`signoff sim`) and the rail step probe (`make probes`) on the extracted netlist of each. Only the last is kept in the project.
+
+| Attempt | iref | CM | Slowest start-up (µs) | Rail step undershoot, extracted | Outcome |
+|---|---|---|---|---|---|
+| first cell | 75 nA | 40 × 40 µm | 85.3 | at most 0.191 | least edge margin +0.3 % at −40 °C, 28 of 40 samples keep their V_5% (see Yield under mismatch) |
+| 1 | 37.5 nA | 40 × 40 µm | 197.75 | at most 0.227 | 1 % inside the 200 µs row |
+| 2 | 37.5 nA | 34 × 34 µm | 141 (schematic) | at most 0.317 | the rail loop rings longer |
+| 3, this cell | 37.5 nA | 37 × 37 µm | 173.75 | at most 0.264 | kept |
+
+The rail loop's damping is set by CM against the capacitance of `vtop`, which holds the core's n-well, so a smaller CM at the same current rings more. A wider pair at 75 nA would have kept CM and the start-up time, at about 5,000 µm² more area (Design review of the plan, DR20).
+
+In weak inversion the edge should approach the closed form's 5.15. `make test` runs the study on the schematic at tt 27 °C 1.8 V with `iref` at 0.375 nA, a hundredth of the design, and asks for 5.15 within 5 %. Its run of 2026-12-24 gave 4.87, 5.5 % low, so the case is kept as a listed miss. In a run of one lone pFET on 2026-12-24, which the project does not keep, the device carried about 5 % more at 10 mV of V_SD than the weak-inversion law I_sat·(1 − e^(−V_SD/U_T)) gives, so the ohmic tail acts as a larger ratio than it is drawn. A second test of the same run holds the edge above the design ratio there (4.14) and between the last step that holds and the first that fails, and that test passes.
+
+### Yield under mismatch
+
+The project row `v5_yield` runs 40 mismatch samples at ss −40 °C 1.5 V and 1.8 V, each at V_CM 0.15 V and 0.4 V. Each sample is one run of the linrange deck, so both tail modes see the same mismatch. The bench prints `v5_holds`, which is 1 when the sample's V_5% ratio meets the specification's `v5_ratio` bound and 0 otherwise. It reads that bound from the `v5_ratio` row of `signoff/ohmic_amp.limits.toml` and never types it. The row asks for a mean of at least 0.95, 38 of 40 samples, at each of the four points. The row `tail_ratio_spread` takes the same samples, so the runs are shared.
+
+| Corner | V_CM (V) | Samples that hold | Least V_5% ratio | Least G_m(0)/G_m,max ohmic | Tail ratio, least to greatest |
+|---|---|---|---|---|---|
+| ss −40 °C 1.5 V | 0.15 | 40 of 40 | 5.27 | 0.974 | 3.736 to 3.920 |
+| ss −40 °C 1.5 V | 0.4 | 40 of 40 | 5.53 | 0.964 | 3.878 to 4.072 |
+| ss −40 °C 1.8 V | 0.15 | 40 of 40 | 5.27 | 0.974 | 3.737 to 3.922 |
+| ss −40 °C 1.8 V | 0.4 | 40 of 40 | 5.53 | 0.964 | 3.879 to 4.073 |
+
+These are the figures of the `signoff run` of 2026-12-24, in which `v5_yield` was met. The first cell, with `iref` at 75 nA, kept its V_5% in 28 of 40 samples at ss −40 °C 1.8 V and V_CM 0.4 V, with a median G_m(0)/G_m,max of 0.952 (`signoff sim` of the linrange bench with `--samples 40 --at iref=75n` on the extracted cell, 2026-12-24). The 40 mismatch samples with the two new rows take 160 runs of the deck, and the whole `signoff run` took 766 s on two cores.
 
 ### Checks
 
@@ -347,7 +389,24 @@ The fault `tail_width_x4` makes MT four times as wide in the schematic and the l
 | an end 0.49 step short of ±0.4 V, and 0.51 step short, at each end; a sweep from −0.4 V to +0.05 V | the first passes, the others fail |
 | cut, garbled, non-finite, falling, short and headerless files, no point at 0 V, a G_m within 5 % to both ends, k of 0, −1 or NaN | an error |
 | a stand-in ngspice that exits 0 and writes no sweep beside the last run's files, and one that prints `Error:` and exits 0 | an error |
+| a V_5% ratio of 3.0001, 3 and 2.9999 against a bound of 3 | 1, 1 and 0 |
+| a non-finite ratio or bound; a limits file that is missing or garbled, lacks the `v5_ratio` row, holds it twice, or gives its `min` as text, NaN or not at all | an error, and a run that measured its sweeps still fails |
 
 It also runs the bench on the schematic netlist at tt 27 °C 1.8 V and compares G_m(0) from the sweep with an ac analysis at ΔV_in = 0 of the same circuit, within 0.5 %. In its run of 2026-12-24 the sweep gave 2452.3 nS (ohmic) and 5711.5 nS (saturated), and the ac analysis 2452.3 nS and 5711.2 nS. The converted deck ran first with `signoff sim signoff/ohmic_amp.toml linrange --corner tt_27_1v8 --schematic`, with a ratio of 4.787 at V_CM = 0.15 V.
 
-The prediction of these figures from the fitted devices (`probias predict`, open in `signoff/pending`) and the V_5% yield under mismatch are not built yet.
+The prediction of these figures from the fitted devices (`probias predict`, open in `signoff/pending`) is not built yet.
+
+## Use in ohmic_amp
+
+The amplifier's first stage is this cell, so its G_m(0) in the ohmic mode is G_m1, and the amplifier's unity-gain bandwidth is G_m1/(2π·C_c), with C_c the sum of the Miller capacitors. The plan sizes the bandwidth for 130 kHz at 85 °C, where the subthreshold G_m is least for a fixed bias, with the high capacitor corner.
+
+| Quantity | First cell (`iref` 75 nA) | This cell (`iref` 37.5 nA) |
+|---|---|---|
+| I_t | about 149 nA | 74.2 nA at 85 °C |
+| Least G_m1 | 2307 nS, least of the 13 corners | 1197 nS (ss 85 °C 1.5 V, V_CM 0.15 V), least of the 13 corners |
+| C_c for 130 kHz at the least G_m1 | 2.82 pF | 1.47 pF |
+| C_c drawn at the nominal 2 fF/µm² | | about 1.31 pF, about 660 µm² |
+
+The figures of this cell are from the `signoff run` of 2026-12-24 (`gm0_ohmic_ns` and `it_na` of the linrange bench). The ss corners take the kit's high capacitor model, 2.23 fF/µm² in place of 2 fF/µm², so the drawn C_c is the 1.47 pF at that corner divided by 1.115. The closed form (2/3)·κ·I_t/U_T, with κ = 0.753 from the weak-inversion fit of pfet_01v8 at L = 2 µm and 85 °C (`data/fits.csv`) and U_T = kT/q = 30.9 mV, gives 1.21 µS, within 1 % of the simulated G_m1. The first cell's figures are from its `signoff run` of 2026-12-24, and match the plan's budget of about 2.8 pF. The sizing of the amplifier (`probias size`) is not built yet and is to take G_m1 from this cell.
+
+The pair rail of the budget falls from about 0.9 µA to 0.51 µA at tt 27 °C 1.8 V (the supply current without `iref` in `make op` of 2026-12-24), and the amplifier mirrors 37.5 nA from `ibias` into `iref`.
