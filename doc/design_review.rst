@@ -98,12 +98,12 @@ A finding's severity is high when a binding row or the block fails, medium when 
      - MR's current was the difference of two single-unit mirrors, so mismatch spread I_b,sat/I_t about as wide as its whole ±5 % window.
      - medium
      - MNF is nine units and MPL subtracts one of them, so MR carries 8u (see Replica matching in the user guide of ``ohmic_pair``).
-     - The project rows ``bias_ratio_spread`` and ``tail_ratio_spread`` (sigma/mean at most 0.02 over 40 mismatch samples at ss −40 °C 1.5 V, both common modes) were met in the ``signoff run`` of 2026-12-24.
+     - The project rows ``bias_ratio_spread`` (sigma/mean at most 0.02 over 40 mismatch samples at ss −40 °C 1.5 V, both common modes) and ``tail_ratio_spread`` (the same at ss −40 °C 1.5 V and 1.8 V) were met in the ``signoff run`` of 2026-12-24.
    * - DR18
      - At −40 °C the pair sits in moderate inversion, where V_5% collapses once I_b,sat/I_t passes about 4.1 to 4.2, just above the design ratio, so mismatch samples lose their linear range.
      - high
-     - None yet, and the cell stands just above the collapse at −40 °C without mismatch (see Results under Linear range in the user guide of ``ohmic_pair``). The planned fix lowers the pair's current density until the edge lies 4 σ of the ratio's mismatch above the design ratio.
-     - Open: the project row on the linrange testbench that 38 of 40 mismatch samples keep a V_5% ratio of 3 or more at ss −40 °C 1.5 V and 1.8 V is not built.
+     - ``iref`` is halved to 37.5 nA, which puts the pair at 0.23 nA per square and moves the edge at −40 °C from about 3.99 to 4.31. The least margin, 8.0 %, lies above 4 σ of the tail ratio's mismatch, 5.5 % (see Flatness edge under Linear range in the user guide of ``ohmic_pair``).
+     - The project row ``v5_yield`` (at least 38 of 40 mismatch samples with a V_5% ratio of 3 or more, ss −40 °C 1.5 V and 1.8 V, V_CM 0.15 V and 0.4 V) was met with 40 of 40 at each point in the ``signoff run`` of 2026-12-24. ``make edge`` gives the edge table, tested in ``tests/test_edge.py``, whose comparison with the weak-inversion edge of 5.15 is a listed miss (4.87).
    * - DR19
      - A three-parameter EKV fit gives κ_eff 14 % high at the pair's density at ss −40 °C, so a prediction built on it cannot place the cold flatness edge.
      - high
@@ -112,7 +112,7 @@ A finding's severity is high when a binding row or the block fails, medium when 
    * - DR20
      - The drawn ``ohmic_pair`` takes 82 % of the specification's 20,000 µm² before C_c is added and before any widening for DR18.
      - medium
-     - The plan carries an area budget, meets DR18 by lowering I_t before the pair is widened, and lets MIM capacitors sit over devices.
+     - The plan carries an area budget, meets DR18 by lowering I_t before the pair is widened, and lets MIM capacitors sit over devices. DR18 was met by halving I_t, so the cell keeps its 16,436 µm² and the amplifier's C_c falls to about 1.3 pF (see Use in ohmic_amp in the user guide of ``ohmic_pair``).
      - Open: the amplifier's layout, which the area row measures, is not built.
    * - DR21
      - Fold devices in weak inversion have five to seven times the g_m of the input pair, which gives an offset σ of about 20 mV against the specification's 3 mV.
