@@ -50,7 +50,7 @@ The testbenches are drawn in xschem in the form that CACE reads, with `CACE{name
 | `data/` | device fits from `make fit` (generated, committed) |
 | `xschem/` | schematics, symbols and testbenches (`tb_*.sch`) |
 | `layout/` | Magic Tcl layout generators: one script a cell with its device table and placement, and `helpers.tcl`, the library of drawing helpers, the common-centroid core pattern and the mirror planner that every cell script sources |
-| `sim/` | the bias frame of the pair that the plain decks include (`pair_frame.spice`), the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L with the tool's `probias/curves.py`), the testbench converter `cace_deck.py` and the design probes in `sim/probes/` with their runner `run.py` |
+| `sim/` | the bias frame of the pair that the plain decks include (`pair_frame.spice`), the operating-point deck and its runner, the `signoff` testbenches in `sim/benches/` (`rail.py`, which writes and runs the rail deck and sums the device currents, `startup.spice`, the power-up from a supply ramp, and `linrange.py`, which runs the converted linrange testbench and measures V_5% and V_L with the tool's `probias/curves.py`), the testbench converter `cace_deck.py`, the flatness-edge study `edge.py`, and the design probes in `sim/probes/` with their runner `run.py` |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list, the snapshot of the locked pending list (`pending.locked`) and `sync_pending.py`, which adds the rows that are new on the locked list |
 | `doc/` | user guides and the design review table, [doc/design_review.rst](doc/design_review.rst) |
 | `tests/` | tests; own inputs in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
