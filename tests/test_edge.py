@@ -187,10 +187,25 @@ def test_walk_finds_the_closed_form_edge(tmp_path, corner):
     assert result["edge"] == pytest.approx(theory.flatness_edge(), rel=1e-3)
 
 
-def test_ratio_that_does_not_rise_fails(tmp_path, corner):
-    table = {1.0: (4.0, 0.990), 1.02: (3.9, 0.940)}
+@pytest.mark.parametrize("ratio", [3.9, 4.0])
+def test_ratio_that_does_not_rise_fails(tmp_path, corner, ratio):
+    table = {1.0: (4.0, 0.990), 1.02: (ratio, 0.940)}
     with pytest.raises(edge.EdgeError, match="does not rise"):
         walk(tmp_path, corner, table_bench(table))
+
+
+@pytest.mark.parametrize("start", [edge.FLOOR, edge.CAP + 0.01])
+def test_first_factor_just_past_its_bounds_fails(start):
+    def measure(factor):
+        raise AssertionError(f"the walk ran f = {factor} from a first factor it should refuse")
+    with pytest.raises(edge.EdgeError, match=f"first factor {start} is not above"):
+        edge.find_edge(measure, start=start)
+
+
+def test_first_factor_at_the_cap_walks(tmp_path, corner):
+    table = {1.0: (4.0, 0.99), edge.CAP: (7.2, 0.94), 1.78: (7.12, 0.951)}
+    result = walk(tmp_path, corner, table_bench(table), start=edge.CAP)
+    assert (result["held"], result["failed"]) == (7.12, 7.2)
 
 
 def test_step_folder_holds_the_copy_and_the_header(tmp_path, corner):
@@ -230,6 +245,25 @@ def test_least_margin_skips_points_without_an_edge():
     assert edge.least_margin(results) == "point0"
     results["point0"].update(edge=None, margin_pct=None)
     assert edge.least_margin(results) is None
+
+
+@pytest.mark.parametrize("order", [("cold", "room", "hot"), ("room", "hot", "cold")])
+def test_summary_reads_only_the_cold_points(order):
+    points = {"cold": dict(margins(6.0)["point0"], corner="ss_m40_1v5", vcm=0.15, design_ratio=4.0),
+              "room": dict(margins(2.0)["point0"], corner="tt_27_1v8", vcm=0.4, temp=27.0, design_ratio=4.0),
+              "hot": dict(margins(1.0)["point0"], corner="ss_85_1v8", vcm=0.4, temp=85.0, design_ratio=4.0)}
+    line = edge.summary({name: points[name] for name in order})[0]
+    assert line.startswith("The least margin at \u221240 °C is +6.0 % at ss_m40_1v5, V_CM 0.15 V")
+
+
+# Report table
+
+def test_table_row_puts_each_figure_in_its_column():
+    result = {"corner": "ff_m40_1v5", "vcm": 0.4, "design_ratio": 4.0, "design_gm0_over_max": 0.99,
+              "design_v5_ohmic_mv": 120.0, "design_v5_ratio": 5.0, "held": 4.16, "failed": 4.24,
+              "edge": 4.186667, "margin_pct": 4.6667}
+    cells = [cell.strip() for cell in edge.table_row(result).strip("|").split("|")]
+    assert cells == ["ff_m40_1v5", "0.4", "4.000", "0.9900", "120.0", "5.00", "4.160", "4.240", "4.187", "+4.7"]
 
 
 # Points

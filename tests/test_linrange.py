@@ -592,6 +592,12 @@ def test_yield_bound_is_the_specification_row():
     assert linrange.spec_limit("v5_ratio", "min", CASES / "limits_good.toml") == 3.0
 
 
+def test_each_bound_of_a_row_reads_its_own_value():
+    both = CASES / "limits_both_bounds.toml"
+    assert (linrange.spec_limit("v5_ratio", "min", both), linrange.spec_limit("v5_ratio", "max", both)) == (3.0, 8.0)
+    assert linrange.spec_limit("v5_ratio", "max", CASES / "limits_no_min.toml") == 3.0
+
+
 @pytest.mark.parametrize("case, message", [
     ("limits_garbled.toml", "cannot read"),
     ("limits_absent.toml", "cannot read"),
@@ -600,6 +606,7 @@ def test_yield_bound_is_the_specification_row():
     ("limits_no_min.toml", "no numeric min"),
     ("limits_text_min.toml", "no numeric min"),
     ("limits_nan_min.toml", "no numeric min"),
+    ("limits_bool_min.toml", "no numeric min"),
 ])
 def test_bad_limits_fail(case, message):
     print(f"linrange: yield bound from {case}")

@@ -1,0 +1,3 @@
+[[spec]]
+name = "v5_ratio"
+min = true
