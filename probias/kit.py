@@ -59,6 +59,8 @@ def spec_limit(row, key, path=LIMITS):
             rows = tomllib.load(handle).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ProbiasError(f"cannot read the rows of {path}: {error}") from None
+    if not isinstance(rows, list):
+        raise ProbiasError(f"the spec entries of {path} are not a list of rows")
     found = [entry for entry in rows if isinstance(entry, dict) and entry.get("name") == row]
     if len(found) != 1:
         raise ProbiasError(f"{path} has {len(found)} rows named {row}, not one")

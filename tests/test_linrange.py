@@ -600,6 +600,7 @@ def test_each_bound_of_a_row_reads_its_own_value():
 
 @pytest.mark.parametrize("case, message", [
     ("limits_garbled.toml", "cannot read"),
+    ("limits_spec_number.toml", "not a list of rows"),
     ("limits_absent.toml", "cannot read"),
     ("limits_no_row.toml", "0 rows named v5_ratio"),
     ("limits_two_rows.toml", "2 rows named v5_ratio"),
