@@ -48,9 +48,13 @@ test: $(NETLIST) benches
 signoff: all
 	signoff run $(CONFIG)
 
-# rail rows on the RC extraction, outside CI, because one run takes about 18 s
+# rail rows on the RC extraction, outside CI, because one operating point takes
+# up to a minute and a half
+# Make the log's folder first, because tee opens it before signoff creates the
+# run folder, and run under pipefail, so that a failed run is not hidden by tee.
 rc: all
-	signoff sim $(CONFIG) rail -D extraction=rc --samples 0 --out build/signoff/rc | tee build/signoff/rc.out
+	mkdir -p build/signoff
+	bash -o pipefail -c 'signoff sim $(CONFIG) rail -D extraction=rc --samples 0 --out build/signoff/rc | tee build/signoff/rc.out'
 
 # copy the locked files, never from CI
 # The locked pending list is not copied over signoff/pending, because the

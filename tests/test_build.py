@@ -94,3 +94,25 @@ def test_default_kit_is_exported(tmp_path):
     # the stand-in writes no GDS, so the rule fails after printing its output
     assert result.returncode != 0
     assert "kit: PDK_ROOT=/opt/pdk PDK=sky130A" in result.stdout, result.stdout + result.stderr
+
+
+# RC rail rows
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_rc_keeps_the_log_and_the_status_of_its_run(tmp_path, status):
+    print(f"build: make rc with a stand-in signoff that exits {status}", flush=True)
+    folder = tmp_path / "project"
+    folder.mkdir()
+    copy_project(folder)
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    tool = tools / "signoff"
+    tool.write_text(f'#!/bin/sh\necho "stand-in: $*"\nexit {status}\n')
+    tool.chmod(0o755)
+    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}")
+
+    # a fresh copy has no build folder, and -o all keeps make from drawing the cell
+    result = make(folder, "rc", environment, "-o", "all")
+    assert (result.returncode == 0) == (status == 0), result.stdout + result.stderr
+    log = (folder / "build" / "signoff" / "rc.out").read_text()
+    assert "stand-in: sim signoff/ohmic_amp.toml rail -D extraction=rc" in log
