@@ -509,6 +509,7 @@ def rail_run(tmp_path_factory, simulation_netlist):
 def test_gm0_against_small_signal(tt_runs, mode):
     values, output = tt_runs
     gm = 1e9 * float(output.split(f"gm_{mode}_s = ")[1].split()[0])
+    print(f"linrange: G_m(0) of the {mode} mode {values[f'gm0_{mode}_ns']:.1f} nS from the sweep, {gm:.1f} nS from ac")
     assert values[f"gm0_{mode}_ns"] == pytest.approx(gm, rel=0.005)
 
 
@@ -539,7 +540,7 @@ SWITCHED_DECK = """* ohmic_pair switched fully to inn at the saturated sweep's +
 xdut vdd vss inp inn vcm outp outn iref ohmic_pair
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
-iref vdd iref 75n
+iref vdd iref {iref}
 vcm vcm 0 0.15
 vinp inp 0 0.2
 vinn inn 0 -0.2
@@ -564,7 +565,8 @@ def test_tail_ratio_falls_short_by_mt_against_md(tmp_path, tt_runs, rail_run, si
     values, _ = tt_runs
     header = tmp_path / "header.spice"
     header.write_text("\n".join(op.corner_lines(op.find_corner("tt_27_1v8"))) + "\n")
-    (tmp_path / "switched.spice").write_text(SWITCHED_DECK.format(header=header, netlist=simulation_netlist))
+    iref = op.deck_parameters(linrange.DECK.read_text())["iref"]
+    (tmp_path / "switched.spice").write_text(SWITCHED_DECK.format(header=header, netlist=simulation_netlist, iref=iref))
     print("linrange: MT and MD with the pair switched at tt")
     output = op.run_ngspice(tmp_path, "switched.spice", "switched.log")
     figure = {name: float(output.split(f"{name} = ")[1].split()[0]) for name in ("mt_vsd", "md_vsd", "mt_over_md")}

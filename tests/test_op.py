@@ -357,7 +357,9 @@ def test_rail_driver_feeds_the_three_branches(typical):
 def test_supply_carries_the_driver_and_the_pfet_mirror(typical):
     # MV, plus MPD, MPB and MPL at one unit of iref/4 each
     point, _, _ = typical
-    assert point["i_supply"] == pytest.approx(point["i_driver"] + 3 * IREF / 4, rel=0.01)
+    hand = point["i_driver"] + 3 * IREF / 4
+    print(f"op: supply {point['i_supply'] * 1e9:.2f} nA, MV and three units {hand * 1e9:.2f} nA", flush=True)
+    assert point["i_supply"] == pytest.approx(hand, rel=0.01)
 
 
 def test_fold_node_sits_below_the_reference_diode(typical):
@@ -400,7 +402,7 @@ def test_rail_sits_one_source_gate_drop_above_vcm(typical):
 
 def test_tail_gate_sits_below_vcm_by_the_size_ratio(typical):
     # vb - vcm = (U_T/kappa) ln(S_D I_R / (S_R I_b,sat)); kappa_eff of pfet_01v8 at L = 2 um is 0.59 at
-    # 0.66 nA per square and 0.54 at 1.5 (the plan), and MR and MD run at 0.93 and 1.9, so 0.56 +/- 30 %
+    # 0.66 nA per square and 0.54 at 1.5 (the plan), and MR and MD run at 0.47 and 0.94, so 0.56 +/- 30 %
     point, devices, corner = typical
     ratio_d = devices["MD"][0] / devices["MD"][1]
     ratio_r = devices["MR"][0] / devices["MR"][1]
@@ -428,6 +430,7 @@ def test_startup_current_matches_a_lone_device(simulation_netlist, tmp_path):
     stdout = op.run_ngspice(probe, "deck.spice", "run.log")
     nodes = dict(re.findall(r"^(vbp|vbn) = (\S+)$", stdout, re.M))
     assert set(nodes) == {"vbp", "vbn"}, stdout[-2000:]
+    print(f"op: vbp {float(nodes['vbp']):.4f} V, vbn {float(nodes['vbn']):.4f} V", flush=True)
 
     # bias one device of MS's size at those voltages
     width, length = spice.device_widths(simulation_netlist.read_text())["MS"]

@@ -141,9 +141,10 @@ def test_peak_lies_under_the_impedance_peak(step_run):
     # peak of 2/e I R at t = 1/w0, while max|Z| = R; the probe's small undershoot says the rail is near that
     values, folder = step_run
     print("probes: rail impedance at tt_27_1v8", flush=True)
-    bound_mv = 1000 * STEP_AMPS * run_case("rail_impedance.spice", folder)["impedance_max"]
-    hand_mv = 2 / math.e * bound_mv
-    print(f"probes: peak {values['peak_excursion_mv']:.3f} mV, hand {hand_mv:.3f} mV", flush=True)
+    impedance = run_case("rail_impedance.spice", folder)["impedance_max"]
+    hand_mv = 2 / math.e * 1000 * STEP_AMPS * impedance
+    print(f"probes: largest impedance {impedance / 1e3:.1f} kOhm, peak {values['peak_excursion_mv']:.3f} mV, "
+          f"hand {hand_mv:.3f} mV", flush=True)
     assert values["peak_excursion_mv"] == pytest.approx(hand_mv, rel=0.3)
 
 
