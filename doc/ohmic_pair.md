@@ -1,6 +1,6 @@
 # ohmic_pair
 
-`ohmic_pair` is the input cell of `ohmic_amp`. It contains a pFET differential pair (M1, M2) whose tail MT runs in the ohmic region, and the bias that holds the tail's saturation current at I_b,sat = 4·I_t, where I_t is the current of the pair's replica MR scaled up by k. At that ratio the pair's transconductance is maximally flat, and its linear range is V_L = (U_T/κ)(I_b,sat/I_t + 2) = 6·U_T/κ, three times that of a pair with a saturated tail. The cell takes a 75 nA reference at `iref` and draws 1.030 µA from `vdd` at tt 27 °C 1.8 V, of which 0.974 µA flows through the rail driver MV (`make op` of 2026-12-24, `iref` not counted).
+`ohmic_pair` is the input cell of `ohmic_amp`. It contains a pFET differential pair (M1, M2) whose tail MT runs in the ohmic region, and the bias that holds the tail's saturation current at I_b,sat = 4·I_t, where I_t is the current of the pair's replica MR scaled up by k. At that ratio the pair's transconductance is maximally flat, and its linear range is V_L = (U_T/κ)(I_b,sat/I_t + 2) = 6·U_T/κ, three times that of a pair with a saturated tail. The cell takes a 37.5 nA reference at `iref` and draws 513.5 nA from `vdd` at tt 27 °C 1.8 V, of which 485.6 nA, the sum of the tail, replica and I_b,sat branches, flows through the rail driver MV (`make op` of 2026-12-24, `iref` not counted).
 
 MT, MD and MR share one rail, `vtop`, and one n-well, which is tied to `vtop`. MR has its gate at `vcm` and carries a fixed current, so `vtop` sits exactly one V_SG(MR) above the common mode. MD is a diode that carries the 4·I_t sink, and MT shares its gate `vb`. With the pair at balance MT runs with a V_SD of about 10 mV, and the tail carries I_b,sat/3. The rail driver MV supplies the tail's signal current, which rises to I_b,sat when the pair switches fully.
 
@@ -13,42 +13,44 @@ MT, MD and MR share one rail, `vtop`, and one n-well, which is tied to `vtop`. M
 | inp, inn | input | pair gates |
 | vcm | input | replica gate, at the input common mode (150 mV to 400 mV) |
 | outp, outn | output | pair drains (current outputs) |
-| iref | input | 75 nA into the cell, sunk by a diode to `vss` |
+| iref | input | 37.5 nA into the cell, sunk by a diode to `vss` |
 
 ## Rail driver
 
-The plan drives MV's gate from MR's drain, as a flipped voltage follower. That follower fails at ff 85 °C 1.8 V. MV then needs so little V_SG that MR's drain, which is also MV's gate, rises to within 10 mV of `vtop`, MR leaves saturation and stops setting I_t (Design review of the plan, DR15). In this cell MR's drain `nd` folds into the nFET common-gate stage MC, whose drain `ng` drives MV. `nd` sits one V_GS of MX above ground, 0.30 V to 0.49 V over the corners and 0.08 V to 0.12 V below the reference diode's V_GS (`make op` of 2026-12-24), so MR keeps more than 450 mV of V_SD, while `ng` is free to sit one V_SG(MV) below `vdd`.
+The plan drives MV's gate from MR's drain, as a flipped voltage follower. That follower fails at ff 85 °C 1.8 V. MV then needs so little V_SG that MR's drain, which is also MV's gate, rises to within 10 mV of `vtop`, MR leaves saturation and stops setting I_t (Design review of the plan, DR15). In this cell MR's drain `nd` folds into the nFET common-gate stage MC, whose drain `ng` drives MV. `nd` sits one V_GS of MX above ground, 0.27 V to 0.47 V over the corners and 0.08 V to 0.12 V below the reference diode's V_GS (`make op` of 2026-12-24), so MR keeps more than 450 mV of V_SD, while `ng` is free to sit one V_SG(MV) below `vdd`.
 
-The fold works with currents in units of u = I_ref/4 = 18.75 nA. MNF sinks 9u from `nd`, and MPL sources 1u into `ng`, which MC passes down to `nd`, so MR carries exactly 8u (150 nA). MR is as large as one input device (k = 1), so I_t equals MR's current. MB and MX copy a diode voltage onto MC's gate, and MK holds MNP's drain near the reference diode's V_GS. The loop from `vtop` through MR, MC and MV is compensated by the MIM capacitor CM from `ng` to `vtop`, about 3.2 pF, which splits the poles of `ng` and `vtop`.
+The fold works with currents in units of u = I_ref/4 = 9.375 nA. MNF sinks 9u from `nd`, and MPL sources 1u into `ng`, which MC passes down to `nd`, so MR carries exactly 8u (75 nA). MR is as large as one input device (k = 1), so I_t equals MR's current. MB and MX copy a diode voltage onto MC's gate, and MK holds MNP's drain near the reference diode's V_GS. The loop from `vtop` through MR, MC and MV is compensated by the MIM capacitor CM from `ng` to `vtop`, about 2.76 pF, which splits the poles of `ng` and `vtop`.
 
 ## Start-up
 
-MPD, MPB, MB, MX, MK and MNP form a self-biased loop that makes `vbp` and `vbn`. It has a second stable state at zero current, in which MC is off, MV is fully on, `vtop` sits at `vdd` and the tail saturates (DR16). The start-up device MS, a 1/4 µm nFET from `vdd` to `vbn` with its gate on `vbp`, leaves that state. While the loop is off, `vbp` follows `vdd` and `vbn` sits at ground, so MS conducts and lifts `vbn` until MC and MK turn on. Once the loop runs, `vbp` lies at most 0.26 V above `vbn` and MS carries at most 12.6 pA (ff 85 °C 1.8 V), which is 0.07 % of u. `make op` reports its current at every corner, and `make test` compares that figure at ff 85 °C 1.8 V with a lone device of MS's size biased at the cell's `vbp` and `vbn` (within 2 %).
+MPD, MPB, MB, MX, MK and MNP form a self-biased loop that makes `vbp` and `vbn`. It has a second stable state at zero current, in which MC is off, MV is fully on, `vtop` sits at `vdd` and the tail saturates (DR16). The start-up device MS, a 1/4 µm nFET from `vdd` to `vbn` with its gate on `vbp`, leaves that state. While the loop is off, `vbp` follows `vdd` and `vbn` sits at ground, so MS conducts and lifts `vbn` until MC and MK turn on. Once the loop runs, MS carries at most 253 pA, 2.7 % of u, at ff 85 °C 1.8 V, where `vbp` lies 0.37 V above `vbn`, and less than 50 pA at every other corner. `make op` reports its current at every corner, and `make test` compares that figure at ff 85 °C 1.8 V with a lone device of MS's size biased at the cell's `vbp` and `vbn` (within 2 %). In the test run of 2026-12-24 (`pytest -s`) the cell's MS carried 252.5 pA and the lone device 252.6 pA.
 
-The `startup` testbench (`sim/benches/startup.spice`) ramps `vdd` and `iref` from zero in 10 µs with the inputs and `vcm` at 0.3 V, and prints the time from the end of the ramp until the tail current stays within 5 % of its operating-point value. After the loop starts, `vtop` falls from near `vdd` at the rate I_PL/C_M that MPL's 1u can slew the Miller capacitor, 5.8 mV/µs, and this slew sets the time. The project row `startup_time` holds it at 200 µs or less on the extracted cell at all 13 corners. In the `signoff run` of 2026-12-24 it was 23.4 µs to 85.3 µs.
+The `startup` testbench (`sim/benches/startup.spice`) ramps `vdd` and `iref` from zero in 10 µs with the inputs and `vcm` at 0.3 V, and prints the time from the end of the ramp until the tail current stays within 5 % of its operating-point value. After the loop starts, `vtop` falls from near `vdd` at the rate I_PL/C_M that MPL's 1u can slew the Miller capacitor, 3.4 mV/µs, and this slew sets the time. The project row `startup_time` holds it at 200 µs or less on the extracted cell at all 13 corners. In the `signoff run` of 2026-12-24 it was 46.1 µs to 173.8 µs.
 
 | Corner | 1.5 V (µs) | 1.8 V (µs) |
 |---|---|---|
-| tt 27 °C | | 37.6 |
-| tt −40 °C | 26.7 | 24.5 |
-| tt 85 °C | 29.3 | 85.3 |
-| ss −40 °C | 31.1 | 24.5 |
-| ss 85 °C | 23.9 | 84.5 |
-| ff −40 °C | 23.4 | 23.6 |
-| ff 85 °C | 34.6 | 85.3 |
+| tt 27 °C | | 90.3 |
+| tt −40 °C | 48.8 | 50.5 |
+| tt 85 °C | 76.3 | 172.2 |
+| ss −40 °C | 54.1 | 51.7 |
+| ss 85 °C | 67.1 | 173.8 |
+| ff −40 °C | 46.1 | 48.1 |
+| ff 85 °C | 83.9 | 169.8 |
 
-The fault `no_startup` removes MS from the schematic and the layout. In the same run its cell did not settle within the 1 ms transient at tt −40 °C 1.5 V, and 8 of the 13 corners were outside the row (113.8 µs to the full 990 µs).
+CM sets this time as well as the damping of the rail loop (see Rail loop). At the 37.5 nA reference, trial copies of the cell with other plates went through `signoff sim` of the startup bench on the extracted cell and `make probes` on 2026-12-24. These copies are not kept in the project. At 40 × 40 µm the slowest start-up took 197.75 µs, just inside the row. At 34 × 34 µm it took 141 µs, but the rail step's undershoot on the extracted netlist rose to 0.317 at ff 85 °C 1.8 V. The cell keeps 37 × 37 µm, which took 173.75 µs (ss 85 °C 1.8 V) with an undershoot of at most 0.264.
+
+The fault `no_startup` removes MS from the schematic and the layout. In the same `signoff run` its cell did not settle within the 1 ms transient at the six −40 °C corners, and took 223.3 µs to 330.6 µs at the other seven, so all 13 corners were outside the row.
 
 The probe `sim/probes/startup_ramps.spice` (`make probes`) repeats the power-up with ramps of 1 µs, 100 µs and 1 ms. In the runs of 2026-12-24, with each corner's resistor and capacitor models, the settling times after the end of the ramp were as below. A time of 0 means that the tail had settled before the ramp ended.
 
 | Corner | Netlist | 1 µs ramp (µs) | 100 µs ramp (µs) | 1 ms ramp (µs) |
 |---|---|---|---|---|
-| tt 27 °C 1.8 V | schematic | 37.6 | 48.5 | 0 |
-| ss −40 °C 1.5 V | schematic | 32.1 | 28.3 | 0 |
-| ff 85 °C 1.8 V | schematic | 81.7 | 68.5 | 0 |
-| tt 27 °C 1.8 V | extracted | 41.9 | 50.5 | 0 |
-| ss −40 °C 1.5 V | extracted | 34.4 | 32.9 | 0 |
-| ff 85 °C 1.8 V | extracted | 88.5 | 73.4 | 0 |
+| tt 27 °C 1.8 V | schematic | 86.0 | 90.5 | 0 |
+| ss −40 °C 1.5 V | schematic | 55.0 | 31.5 | 0 |
+| ff 85 °C 1.8 V | schematic | 159.0 | 128.5 | 0 |
+| tt 27 °C 1.8 V | extracted | 95.0 | 91.5 | 0 |
+| ss −40 °C 1.5 V | extracted | 58.6 | 38.5 | 0 |
+| ff 85 °C 1.8 V | extracted | 171.4 | 134.5 | 0 |
 
 ## Replica matching
 
@@ -58,12 +60,12 @@ The rail bench (`sim/benches/rail.py`) sums the currents of every unit of MNB an
 
 | Row | Limit | Result, `signoff run` of 2026-12-24 | Where |
 |---|---|---|---|
-| `bias_ratio` | 3.8 to 4.2, all 13 corners | 3.924 to 4.146 | ss −40 °C 1.5 V at 0.15 V, ff 85 °C 1.5 V at 0.4 V |
-| `bias_ratio_spread` | sigma/mean at most 0.02, 40 mismatch samples | 0.0115 (0.15 V), 0.0116 (0.4 V) | ss −40 °C 1.5 V |
+| `bias_ratio` | 3.8 to 4.2, all 13 corners | 3.924 to 4.161 | ss −40 °C 1.5 V at 0.15 V, ff 85 °C 1.5 V at 0.4 V |
+| `bias_ratio_spread` | sigma/mean at most 0.02, 40 mismatch samples | 0.0106 (0.15 V), 0.0107 (0.4 V) | ss −40 °C 1.5 V |
 
-The ratio rises by about 0.14 from V_CM = 0.15 V to 0.4 V at every corner, because `vb`, and with it MNB's V_DS, follows the common mode.
+The ratio rises by 0.13 to 0.15 from V_CM = 0.15 V to 0.4 V at every corner, because `vb`, and with it MNB's V_DS, follows the common mode.
 
-These sizings were tried on the schematic with the kit's mismatch at ss −40 °C 1.5 V, in runs of 2026-12-23 whose scratch decks are not kept in the project.
+These sizings were tried on the schematic of the earlier 75 nA cell, with the kit's mismatch at ss −40 °C 1.5 V, in runs of 2026-12-23 whose scratch decks are not kept in the project. The table records how the mirrors were chosen and was not run again at 37.5 nA.
 
 | Attempt | MNF, MPL (units) | MX (µm) | σ of I_b,sat/I_t | Outcome |
 |---|---|---|---|---|
@@ -80,31 +82,31 @@ The sinks' ratio counts MNB's current, so it cannot see MT. A tail drawn larger 
 
 | Row | Limit | Result, `signoff run` of 2026-12-24 | Where |
 |---|---|---|---|
-| `tail_ratio` | 3.8 to 4.2, all 13 corners, V_CM 0.15 V | 3.828 to 3.947 | ss −40 °C 1.5 V |
-| `tail_ratio_high_cm` | 3.8 to 4.2, all 13 corners, V_CM 0.4 V | 3.969 to 4.079 | ff 85 °C 1.5 V |
-| `tail_ratio_spread` | sigma/mean at most 0.02, 40 mismatch samples | 0.0132 (0.15 V), 0.0133 (0.4 V) | ss −40 °C 1.5 V |
+| `tail_ratio` | 3.8 to 4.2, all 13 corners, V_CM 0.15 V | 3.832 to 3.969 | ss −40 °C 1.5 V |
+| `tail_ratio_high_cm` | 3.8 to 4.2, all 13 corners, V_CM 0.4 V | 3.979 to 4.100 | ff 85 °C 1.5 V |
+| `tail_ratio_spread` | sigma/mean at most 0.02, 40 mismatch samples | 0.0119 (0.15 V), 0.0120 (0.4 V) at both supplies | ss −40 °C 1.5 V and 1.8 V |
 
-The tail ratio is 1.6 % (85 °C) to 2.5 % (−40 °C) below the sinks' ratio at every corner, as the table shows (same run). When the pair has switched, MT keeps only a few hundred millivolts of V_SD, while MD, a diode, keeps a whole V_SG. MT then carries less than MD at the same gate voltage, through channel-length modulation and drain-induced barrier lowering at L = 2 µm. With the pair switched at tt 27 °C on the schematic, MT has 0.224 V of V_SD against MD's 0.806 V, and carries 0.9808 of MD's current. `make test` compares that current ratio with the tail ratio over the sinks' ratio (3.903 against 3.980) within 0.003. It also holds I_t within 0.2 % of the rail bench's figure, and I_b,sat and the ratio within 5 % of the sinks' figures.
+The tail ratio is 1.5 % (85 °C) to 2.4 % (−40 °C) below the sinks' ratio at every corner, as the table shows (same run). When the pair has switched, MT keeps only a few hundred millivolts of V_SD, while MD, a diode, keeps a whole V_SG. MT then carries less than MD at the same gate voltage, through channel-length modulation and drain-induced barrier lowering at L = 2 µm. With the pair switched at tt 27 °C on the schematic, MT has 0.228 V of V_SD against MD's 0.773 V, and carries 0.9817 of MD's current. `make test` compares that current ratio with the tail ratio over the sinks' ratio (3.916 against 3.989, also 0.9817) within 0.003. These figures come from the test run of 2026-12-24 (`pytest -s`). It also holds I_t within 0.2 % of the rail bench's figure, and I_b,sat and the ratio within 5 % of the sinks' figures.
 
 | Corner | Tail ratio, 0.15 V | Sink ratio, 0.15 V | Difference | Tail ratio, 0.4 V | Sink ratio, 0.4 V | Difference |
 |---|---|---|---|---|---|---|
-| tt 27 °C 1.8 V | 3.903 | 3.980 | −1.9 % | 4.035 | 4.115 | −1.9 % |
-| tt −40 °C 1.5 V | 3.836 | 3.932 | −2.4 % | 3.977 | 4.076 | −2.4 % |
-| tt −40 °C 1.8 V | 3.838 | 3.934 | −2.4 % | 3.979 | 4.079 | −2.4 % |
-| tt 85 °C 1.5 V | 3.941 | 4.005 | −1.6 % | 4.073 | 4.140 | −1.6 % |
-| tt 85 °C 1.8 V | 3.940 | 4.005 | −1.6 % | 4.073 | 4.140 | −1.6 % |
-| ss −40 °C 1.5 V | 3.828 | 3.924 | −2.4 % | 3.969 | 4.069 | −2.5 % |
-| ss −40 °C 1.8 V | 3.832 | 3.928 | −2.4 % | 3.972 | 4.072 | −2.5 % |
-| ss 85 °C 1.5 V | 3.935 | 4.000 | −1.6 % | 4.068 | 4.135 | −1.6 % |
-| ss 85 °C 1.8 V | 3.935 | 3.999 | −1.6 % | 4.067 | 4.135 | −1.6 % |
-| ff −40 °C 1.5 V | 3.844 | 3.939 | −2.4 % | 3.985 | 4.084 | −2.4 % |
-| ff −40 °C 1.8 V | 3.845 | 3.940 | −2.4 % | 3.986 | 4.085 | −2.4 % |
-| ff 85 °C 1.5 V | 3.947 | 4.010 | −1.6 % | 4.079 | 4.146 | −1.6 % |
-| ff 85 °C 1.8 V | 3.946 | 4.010 | −1.6 % | 4.079 | 4.145 | −1.6 % |
+| tt 27 °C 1.8 V | 3.916 | 3.989 | −1.8 % | 4.049 | 4.125 | −1.8 % |
+| tt −40 °C 1.5 V | 3.840 | 3.933 | −2.4 % | 3.988 | 4.085 | −2.4 % |
+| tt −40 °C 1.8 V | 3.841 | 3.934 | −2.4 % | 3.988 | 4.085 | −2.4 % |
+| tt 85 °C 1.5 V | 3.963 | 4.022 | −1.5 % | 4.094 | 4.156 | −1.5 % |
+| tt 85 °C 1.8 V | 3.962 | 4.021 | −1.5 % | 4.093 | 4.155 | −1.5 % |
+| ss −40 °C 1.5 V | 3.832 | 3.924 | −2.3 % | 3.979 | 4.076 | −2.4 % |
+| ss −40 °C 1.8 V | 3.833 | 3.927 | −2.4 % | 3.981 | 4.078 | −2.4 % |
+| ss 85 °C 1.5 V | 3.956 | 4.016 | −1.5 % | 4.088 | 4.150 | −1.5 % |
+| ss 85 °C 1.8 V | 3.956 | 4.016 | −1.5 % | 4.087 | 4.149 | −1.5 % |
+| ff −40 °C 1.5 V | 3.849 | 3.941 | −2.3 % | 3.996 | 4.093 | −2.4 % |
+| ff −40 °C 1.8 V | 3.848 | 3.941 | −2.3 % | 3.996 | 4.092 | −2.4 % |
+| ff 85 °C 1.5 V | 3.969 | 4.028 | −1.5 % | 4.100 | 4.161 | −1.5 % |
+| ff 85 °C 1.8 V | 3.968 | 4.026 | −1.5 % | 4.099 | 4.160 | −1.5 % |
 
-The tail ratio meets its window at every corner without mismatch, but its least figure, 3.828 at ss −40 °C 1.5 V and V_CM 0.15 V, lies only 0.7 % above the window. In the 40 mismatch samples of the `tail_ratio_spread` row at that corner, 12 samples fell below 3.8 at 0.15 V (least 3.726, mean 3.830) and none at 0.4 V (3.861 to 4.074). No row gates each sample today. The sinks' ratio of the same samples stayed within its window (3.827 to 4.177). The lower ratio at −40 °C moves the cell away from the flatness edge of DR18.
+The tail ratio meets its window at every corner without mismatch, but its least figure, 3.832 at ss −40 °C 1.5 V and V_CM 0.15 V, lies only 0.8 % above the window. In the 40 mismatch samples of the `tail_ratio_spread` row at that corner, 13 samples fell below 3.8 at 0.15 V (least 3.736, mean 3.827) and none at 0.4 V (3.878 to 4.072). At 1.8 V the same 13 seeds fell below 3.8 (least 3.737), and none at 0.4 V. No row gates the tail ratio of each sample today. The sinks' ratio in the 40 samples of the `bias_ratio_spread` row, drawn with the same seeds, stayed within its window (3.808 to 4.152). The lower ratio at −40 °C moves the cell away from the flatness edge of DR18.
 
-The fault `tail_units_x125` draws MT with 40 units in place of 32 in the schematic and the layout and leaves MD alone. In the `signoff run` of 2026-12-24 its tail ratio read 4.782 to 5.095 at all 26 corner and common-mode points, and `tail_ratio` failed. A `signoff sim` of the rail bench on the patched copy's extracted cell at tt 27 °C gave the same sinks' ratio as the unpatched cell, 3.980 at V_CM 0.15 V and 4.115 at 0.4 V, which the row `bias_ratio` would have passed.
+The fault `tail_units_x125` draws MT with 40 units in place of 32 in the schematic and the layout and leaves MD alone. In the `signoff run` of 2026-12-24 its tail ratio read 4.787 to 4.957 at all 13 corners, and `tail_ratio` failed. The fault run takes only that row, at V_CM 0.15 V. On the earlier 75 nA cell with the 40 × 40 µm capacitor, a `signoff sim` of the rail bench on the patched copy's extracted cell at tt 27 °C gave the same sinks' ratio as the unpatched cell, 3.980 at V_CM 0.15 V and 4.115 at 0.4 V, which the row `bias_ratio` would have passed.
 
 ## Devices
 
@@ -126,7 +128,7 @@ Every core device (M1, M2, MT, MD, MR) is made of the same 20/2 µm unit, so the
 | MNP | nfet_01v8 | 2 | 8 | 1 | 1u to the pFET mirror |
 | MNF | nfet_01v8 | 18 | 8 | 9 | 9u from `nd` |
 | MNB | nfet_01v8 | 66 | 8 | 33 | I_b,sat sink from `vb` |
-| CM | cap_mim_m3_1 | 40 | 40 | 1 | Miller compensation from `ng` to `vtop`, about 3.2 pF |
+| CM | cap_mim_m3_1 | 37 | 37 | 1 | Miller compensation from `ng` to `vtop`, about 2.76 pF |
 
 ## Hand calculation
 
@@ -134,22 +136,23 @@ The sizes follow from these steps, at 27 °C with U_T = 25.9 mV and an effective
 
 | Quantity | Calculation | Value |
 |---|---|---|
-| Replica current | 9u − 1u | 150 nA |
-| I_t | k · 150 nA, with k = 1 | 150 nA |
-| Pair density at balance | (I_t/2) / (320/2) | 0.47 nA per square |
-| I_b,sat | 32u | 600 nA |
+| Replica current | 9u − 1u | 75 nA |
+| I_t | k · 75 nA, with k = 1 | 75 nA |
+| Pair density at balance | (I_t/2) / (320/2) | 0.23 nA per square |
+| I_b,sat | 32u | 300 nA |
 | MNB | 32 units, plus one for its lower V_DS | 33 units |
-| I_b,sat/I_t from the unit counts | 33 / (9 − 1) | 4.125, 4.02 to 4.11 after MNB's shortfall |
-| Quiescent tail | I_b,sat/3 | 200 nA |
+| I_b,sat/I_t from the unit counts | 33 / (9 − 1) | 4.125, 4.03 to 4.13 after MNB's shortfall |
+| Quiescent tail | I_b,sat/3 | 100 nA |
 | V_SD(MT) | U_T · ln(1.5) | 10.5 mV |
 | vb − vcm | (U_T/κ) · ln((I_b,sat/S_D)/(I_t/S_R)) = (U_T/κ) · ln(2) | 27 mV below V_CM |
 | Lowest common mode | vb must keep about 4·U_T for MNB | about 130 mV |
-| MV current | I_R + I_b,sat + I_tail | 950 nA |
-| Slew of `vtop` at start-up | I_PL / C_M = 18.75 nA / 3.22 pF | 5.8 mV/µs |
+| MV current | I_R + I_b,sat + I_tail | 475 nA |
+| Miller capacitance | 2 fF/µm² · (37 µm + 0.15 µm)² | 2.76 pF |
+| Slew of `vtop` at start-up | I_PL / C_M = 9.375 nA / 2.76 pF | 3.4 mV/µs |
 
-MNB's drain sits at `vb`, near 0.27 V, while the reference diode's drain sits at its V_GS of 0.42 V to 0.57 V. Through drain-induced barrier lowering and channel-length modulation MNB then carries 1.2 % (ff 85 °C) to 3.2 % (ss −40 °C) less than 33/4 of `iref`, 2.0 % at tt 27 °C, as the shortfall column of the `make op` report of 2026-12-24 gives. The 33rd unit puts that back. `make test` checks the ratio of the rail bench at tt 27 °C 1.8 V against the unit-count figure within 4 %, and against the currents that `sim/op.py` reads by device name within 0.1 %. It also measures the slope of `vtop` during power-up at ff 85 °C 1.8 V and checks it against I_PL/C_M within 20 %. In its run of 2026-12-24 the slope was 6.15 mV/µs against 5.82 mV/µs, because the ff corner takes the low capacitor model while the hand figure uses the nominal 2 fF/µm².
+MNB's drain sits at `vb`, near 0.27 V, while the reference diode's drain sits at its V_GS of 0.39 V to 0.54 V. Through drain-induced barrier lowering and channel-length modulation MNB then carries 1.1 % (ff 85 °C) to 3.2 % (ss −40 °C) less than 33/4 of `iref`, 1.8 % at tt 27 °C, as the shortfall column of the `make op` report of 2026-12-24 gives. The 33rd unit puts that back. `make test` checks the ratio of the rail bench at tt 27 °C 1.8 V against the unit-count figure within 4 % (4.125 against 4.125 at V_CM 0.4 V in the test run of 2026-12-24), and against the currents that `sim/op.py` reads by device name within 0.1 %. It also measures the slope of `vtop` during power-up at ff 85 °C 1.8 V and checks it against I_PL/C_M within 20 %. In its run of 2026-12-24 the slope was 3.59 mV/µs against 3.40 mV/µs, because the ff corner takes the low capacitor model while the hand figure uses the nominal 2 fF/µm².
 
-MV is 200/0.25 µm. At ss −40 °C 1.5 V, `vtop` is 1.24 V with V_CM at 0.3 V, so MV has only 0.26 V of V_SD and needs 0.84 V of V_SG. That puts `ng` at 0.66 V, 0.18 V above `nd`, which is the least V_DS that MC has at any corner of the operating-point run. Its length is 0.25 µm rather than the kit's minimum of 0.15 µm to keep short-channel leakage down.
+MV is 200/0.25 µm. At ss −40 °C 1.5 V, `vtop` is 1.21 V with V_CM at 0.3 V, so MV has only 0.29 V of V_SD and needs 0.80 V of V_SG. That puts `ng` at 0.70 V, 0.24 V above `nd`, which is the least V_DS that MC has at any corner of the operating-point run. Its length is 0.25 µm rather than the kit's minimum of 0.15 µm to keep short-channel leakage down.
 
 ## Operating points
 
@@ -157,52 +160,52 @@ These figures come from `make op` of 2026-12-24 on the schematic netlist, with t
 
 | Figure | tt 27 °C 1.8 V | ss −40 °C 1.5 V |
 |---|---|---|
-| vtop | 1.073 V | 1.241 V |
-| vb | 0.266 V | 0.268 V |
-| nd | 0.390 V | 0.483 V |
-| ng | 1.183 V | 0.663 V |
-| Reference diode V_GS | 0.491 V | 0.568 V |
-| Replica current (I_t) | 148.8 nA | 148.9 nA |
-| I_b,sat (MNB) | 606.6 nA | 599.1 nA |
-| I_b,sat/I_t | 4.077 | 4.023 |
-| Quiescent tail current | 218.6 nA | 227.5 nA |
-| V_SD(MT) | 11.2 mV | 10.0 mV |
-| Start-up current (MS) | 1.5·10⁻⁵ pA | 7·10⁻²¹ pA |
-| Supply current, `iref` not counted | 1029.7 nA | 1030.6 nA |
+| vtop | 1.043 V | 1.210 V |
+| vb | 0.269 V | 0.269 V |
+| nd | 0.364 V | 0.463 V |
+| ng | 1.216 V | 0.698 V |
+| Reference diode V_GS | 0.462 V | 0.544 V |
+| Replica current (I_t) | 74.35 nA | 74.39 nA |
+| I_b,sat (MNB) | 303.7 nA | 299.6 nA |
+| I_b,sat/I_t | 4.085 | 4.027 |
+| Quiescent tail current | 107.5 nA | 112.6 nA |
+| V_SD(MT) | 10.9 mV | 9.8 mV |
+| Start-up current (MS) | 3.9·10⁻⁴ pA | 2·10⁻¹⁹ pA |
+| Supply current, `iref` not counted | 513.5 nA | 514.2 nA |
 
-At V_CM = 0.3 V, I_b,sat/I_t lies between 4.023 (ss −40 °C 1.5 V) and 4.112 (ff 85 °C) over the 13 corners. The quiescent tail is 1.43·I_t to 1.53·I_t rather than the 4/3·I_t of the weak-inversion formula, because the pair and MT run in moderate inversion. The ratio holds its ±5 % window from V_CM = 150 mV up to 400 mV at every corner, and from 100 mV at tt 27 °C and at the tt and ff −40 °C corners.
+At V_CM = 0.3 V, I_b,sat/I_t lies between 4.027 (ss −40 °C 1.5 V) and 4.126 (ff 85 °C 1.5 V) over the 13 corners. The quiescent tail is 1.42·I_t to 1.51·I_t rather than the 4/3·I_t of the weak-inversion formula, because the pair and MT run in moderate inversion. The ratio holds its ±5 % window from V_CM = 100 mV, the lowest point of the grid, up to 400 mV at every corner.
 
-`make test` compares these figures at tt 27 °C 1.8 V with hand calculations from the same run or from the committed fits (`data/fits.csv`).
+`make test` compares these figures at tt 27 °C 1.8 V with hand calculations from the same run or from the committed fits (`data/fits.csv`). The runner and hand figures below were printed by the test run of 2026-12-24 (`pytest -s`).
 
 | Check | Runner | Hand | Allowed |
 |---|---|---|---|
-| MV's current against tail, replica and I_b,sat diode (KCL at `vtop`) | 974.00 nA | 973.99 nA | 0.1 % |
-| supply current against MV plus three mirror units of `iref`/4 | 1029.7 nA | 1030.3 nA | 1 % |
-| `vtop` − V_CM against V_SG of the fitted pfet_01v8 at MR's density | 0.7734 V | 0.7732 V | 5 % |
-| `vref` − `nd` against the weak-inversion fits of nfet_01v8 at L = 8 µm and 1 µm | 101.1 mV | 90.7 mV | 30 % |
-| κ implied by `vb` − V_CM and the size ratio of MD and MR | 0.542 | 0.56 | 30 % |
+| MV's current against tail, replica and I_b,sat diode (KCL at `vtop`) | 485.60 nA | 485.59 nA | 0.1 % |
+| supply current against MV plus three mirror units of `iref`/4 | 513.5 nA | 513.7 nA | 1 % |
+| `vtop` − V_CM against V_SG of the fitted pfet_01v8 at MR's density | 0.7428 V | 0.7429 V | 5 % |
+| `vref` − `nd` against the weak-inversion fits of nfet_01v8 at L = 8 µm and 1 µm | 97.3 mV | 90.3 mV | 30 % |
+| κ implied by `vb` − V_CM and the size ratio of MD and MR | 0.587 | 0.56 | 30 % |
 
 The runner reads `iref`, the design common mode and the common-mode grid from its deck, and fails unless every grid point prints every figure as a finite number and every branch current is positive.
 
 ## Rail loop
 
-The rail bench also holds MR's V_SD and the tail's quiescent share on the extracted cell at all 13 corners, at V_CM of 0.15 V and 0.4 V. The share is the tail current over the design I_b,sat, which the bench takes as `iref` times the W/L of the I_b,sat sink over that of the reference diode, both read from the netlist (33u). In the `signoff run` of 2026-12-24 the least V_SD of MR was 477.8 mV (ss 85 °C 1.8 V, V_CM 0.15 V, at least 100 mV asked), and the largest tail share was 0.369 (ff −40 °C 1.5 V, V_CM 0.4 V, at most 0.45 asked).
+The rail bench also holds MR's V_SD and the tail's quiescent share on the extracted cell at all 13 corners, at V_CM of 0.15 V and 0.4 V. The share is the tail current over the design I_b,sat, which the bench takes as `iref` times the W/L of the I_b,sat sink over that of the reference diode, both read from the netlist (33u). In the `signoff run` of 2026-12-24 the least V_SD of MR was 476.5 mV (ss 85 °C 1.8 V, V_CM 0.15 V, at least 100 mV asked), and the largest tail share was 0.365 (ff −40 °C 1.8 V, V_CM 0.4 V, at most 0.45 asked).
 
 `make probes` runs two probes of the loop with `sim/probes/run.py`, which takes the corner's lines from the specification's table and fails on a figure that is missing or not a number. The plain follower of the plan leaves MR 2.7 mV of V_SD at ff 85 °C 1.8 V, where the tail carries 0.93 of I_b,sat, against 114 mV and 0.37 at tt 27 °C (`make probes` of 2026-12-24). The step probe injects a 50 nA step into `vtop` and measures the rail's settling.
 
 | Corner | Peak (mV), schematic | Undershoot, schematic | Peak (mV), extracted | Undershoot, extracted |
 |---|---|---|---|---|
-| tt 27 °C 1.8 V | 1.92 | 0.029 | 1.88 | 0.127 |
-| ss −40 °C 1.5 V | 1.87 | 0.004 | 1.83 | 0.063 |
-| ff 85 °C 1.8 V | 2.01 | 0.075 | 1.98 | 0.191 |
-| ff −40 °C 1.5 V | 1.91 | 0.022 | 1.87 | 0.114 |
-| ss 85 °C 1.5 V | 1.98 | 0.035 | 1.94 | 0.131 |
+| tt 27 °C 1.8 V | 3.60 | 0.093 | 3.54 | 0.208 |
+| ss −40 °C 1.5 V | 3.60 | 0.026 | 3.52 | 0.123 |
+| ff 85 °C 1.8 V | 3.85 | 0.149 | 3.81 | 0.264 |
+| ff −40 °C 1.5 V | 3.70 | 0.067 | 3.62 | 0.183 |
+| ss 85 °C 1.5 V | 3.81 | 0.096 | 3.71 | 0.218 |
 
-The undershoot is the dip below the final value over the peak above it. On the extracted netlist it is at most 0.191 of the peak at the corners run.
+The undershoot is the dip below the final value over the peak above it. On the extracted netlist it is at most 0.264 of the peak at the corners run. CM trades this damping against the start-up time (see Start-up).
 
-These come from the `make probes` runs of 2026-12-24, with each corner's resistor and capacitor models, on the schematic netlist and, with `PROBE_NETLIST` set to a copy of `build/signoff/ohmic_amp/netlists/ohmic_pair.spice`, on the netlist that the `signoff run` of the same day extracted. The runs of 2026-12-23 had used the nominal capacitor at every corner, and gave undershoots of 0.008 to 0.058 on the schematic. `make test` recomputes the tt figures from the probe's waveform. It also compares the peak with a critically damped band-pass rail, whose step peak is 2/e of the step current times the largest impedance: the ac run of `vtop` at the same bias gives 53.9 kΩ, so 1.98 mV against the probe's 1.92 mV at tt, and the test allows 30 %.
+These come from the `make probes` runs of 2026-12-24, with each corner's resistor and capacitor models, on the schematic netlist and, with `PROBE_NETLIST` set to a copy of `build/signoff/ohmic_amp/netlists/ohmic_pair.spice`, on the netlist that the `signoff run` of the same day extracted. The runs of 2026-12-23, on the earlier 75 nA cell with the 40 × 40 µm capacitor, had used the nominal capacitor model at every corner, and gave undershoots of 0.008 to 0.058 on the schematic. `make test` recomputes the tt figures from the probe's waveform. It also compares the peak with a critically damped band-pass rail, whose step peak is 2/e of the step current times the largest impedance: the ac run of `vtop` at the same bias gives 104.5 kΩ, so 3.84 mV against the probe's 3.60 mV at tt in the test run of 2026-12-24 (`pytest -s`), and the test allows 30 %.
 
-`make test` checks the plain follower's figures at ff 85 °C 1.8 V by a second simulation. Lone copies of MR and MT, biased at the `vtop`, `vb`, `vs` and V_SD that the probe prints, must carry what one mirror unit sinks from MR's drain (19.43 nA against 19.43 nA) and the printed share of 33/4 of `iref` (0.7352), each within 2 %.
+`make test` checks the plain follower's figures at ff 85 °C 1.8 V by a second simulation. Lone copies of MR and MT, biased at the `vtop`, `vb`, `vs` and V_SD that the probe prints, must carry what one mirror unit sinks from MR's drain (9.800 nA against 9.798 nA) and the printed share of 33/4 of `iref` (0.9328 against 0.9330), each within 2 %, in the test run of 2026-12-24.
 
 ## Layout
 
@@ -212,7 +215,7 @@ The core devices form two rows of 58 columns. Each half row spreads its units of
 
 The nFET mirror is four rows of 2/8 µm fingers. The reference diode MN0 sits at the centre of the two middle rows, MNB fills the first three rows, and the last row holds MNF's nine units with MNP at its end. CM lies just below the core's ring on the right, over the mirror rows, with its bottom plate tied to the ring.
 
-In the `signoff run` of 2026-12-24 the layout had no DRC violation, LVS matched 19 devices and 8 ports, and the extraction found 2667 fF of wiring capacitance.
+In the `signoff run` of 2026-12-24 the layout had no DRC violation, LVS matched 19 devices and 8 ports, and the extraction found 2637 fF of wiring capacitance.
 
 ### Drawing other sizes
 
@@ -232,15 +235,15 @@ When you change a unit count in the table, change the same `mult` in the schemat
 | MV | one device with one finger for each unit | its n-well comes within 0.13 µm of the folded stage's p-tap bar |
 | CM | one plate of W × L | its count is not 1 (change W and L for another capacitance) |
 
-The folded stage row follows the pFET bias row, so both rows share one limit. On this table the stage row ends at −1.77 µm and its limit lies at 13.25 µm. A unit of MPL, MPD or MPB takes 8.88 µm and a unit of MC, MB, MK or MX 2.98 µm, so MPL is drawn at 2 units and refused at 3, and MC is drawn at 6 and refused at 7. MV is drawn at 12 fingers and refused at 13. A copy with 13 fingers, drawn with that check taken out, had the p-tap bar closer than 0.13 µm to the n-well in Magic's DRC (diff/tap.11).
+The folded stage row follows the pFET bias row, so both rows share one limit, 1 µm short of the capacitor's top-plate tap. The generator places the capacitor's left edge 4 µm right of the `vb` trunk whatever its size, so the 37 × 37 µm plate leaves the limit where the 40 × 40 µm plate had it. On this table the stage row ends at −1.77 µm and its limit lies at 13.25 µm. The generator prints no end for a table that fits, so these figures come from its refusals of MPL at 3 units and MC at 7, whose rows end at 15.99 µm and 16.11 µm against that limit, as `tests/test_layout.py` requires and its run of 2026-12-24 met. A unit of MPL, MPD or MPB takes 8.88 µm and a unit of MC, MB, MK or MX 2.98 µm, so MPL is drawn at 2 units and refused at 3, and MC is drawn at 6 and refused at 7. MV is drawn at 12 fingers and refused at 13. A copy with 13 fingers, drawn with that check taken out, had the p-tap bar closer than 0.13 µm to the n-well in Magic's DRC (diff/tap.11).
 
 MV's fingers match the schematic's `mult` in LVS. In the runs below, the extraction held one 20/0.25 µm device for each of MV's ten fingers, and LVS matched them, combined in parallel, with the schematic's `mult=10`.
 
 An odd count leaves one finger at a row end, with a separate dummy beyond it: MNB's on the first row's left, MNF's on the last row's right, and MN0's on the free end nearest the middle. A bottom row with fewer than two pairs takes pairs of MNB, so that its gate bus reaches an `iref` trunk. Where the mirror ends above the capacitor, the outer ring runs under the capacitor instead. The generator also stops on a mirror row that does not fit 1 µm inside the p-taps (at W = 2 µm, L = 11 µm is drawn and L = 11.1 µm is refused) and on a gate bus that reaches no `iref` trunk.
 
-A copy of the cell with MPL at 2 units in the table and `mult=2` in the schematic passed DRC and LVS, with 19 devices and 8 ports matched, in the `signoff run --only drc,lvs` of 2026-12-24 on that copy. Its cell size stayed at 174.68 µm × 93.96 µm (16,436 µm²), because the stage row still ends inside its limit, at 7.11 µm. The same run on this table also passed both.
+A copy of the earlier 75 nA cell with the 40 × 40 µm capacitor, with MPL at 2 units in the table and `mult=2` in the schematic, passed DRC and LVS, with 19 devices and 8 ports matched, in the `signoff run --only drc,lvs` of 2026-12-24 on that copy. Its cell size stayed at 174.68 µm × 93.96 µm as Magic reports it (16,436 µm² in the GDS), because the stage row still ends inside its limit, at 7.11 µm. The same run on that cell's own table also passed both.
 
-Three copies of the cell, each with one count changed in both the table and the schematic, went through `make all` and a whole `signoff run` on 2026-12-24. Each passed DRC, LVS and the extraction. MNB sets the sinks' current, so the first two copies missed the ratio rows, as they should. The MN0 copy met them, and the spec rows that it failed are the rows of parts not built yet, as on the drawn cell.
+Three copies of the earlier 75 nA cell with the 40 × 40 µm capacitor, each with one count changed in both the table and the schematic, went through `make all` and a whole `signoff run` on 2026-12-24. Each passed DRC, LVS and the extraction. MNB sets the sinks' current, so the first two copies missed the ratio rows, as they should. The MN0 copy met them, and the spec rows that it failed are the rows of parts not built yet, as on the drawn cell.
 
 | Count changed | Mirror rows | Cell size | DRC, LVS, PEX | Bias ratio (sinks), 26 points | Start-up time, 13 corners |
 |---|---|---|---|---|---|
@@ -252,9 +255,9 @@ The fault runs of these copies judge nothing about the copies themselves. With M
 
 ### Wire resistance
 
-`signoff run` simulates the extraction with capacitance only. Its RC extraction of this cell holds 40,300 resistors, 33,835 of them on `vss` and 4,927 on `vtop`. One operating point of the rail bench then takes 18 s in place of a fraction of a second, and a linrange sweep did not finish within the bench's 300 s, so the whole run would not fit the 30-minute budget of CI. The row `plan:pex:rc` stays open for this.
+`signoff run` simulates the extraction with capacitance only, and its run of 2026-12-24 took 766 s. The RC extraction of this cell holds 39,495 resistors, 33,835 of them on `vss` and 4,120 on `vtop` (`make rc` of 2026-12-24). One operating point of the rail bench then took 7 s to 86 s, where the capacitance-only runs took at most 3 s. On the earlier 75 nA cell a linrange sweep did not finish within the bench's 300 s, so the whole run would not fit the 30-minute budget of CI. The row `plan:pex:rc` stays open for this.
 
-`make rc` runs the rail rows on the RC extraction with `signoff sim` (`-D extraction=rc`). In its run of 2026-12-24, against the capacitance-only extraction of the `signoff run` of the same day, no rail figure moved by more than its printed rounding at any of the 13 corners and both common modes. MR's V_SD moved by at most 0.005 mV, `vtop` by 0.05 mV, the tail share by 1.2·10⁻⁵ and I_b,sat/I_t by 6·10⁻⁵. The worst figures of the three rail rows were the same as with capacitance only (477.8 mV, 0.369 and 3.924 to 4.146). The currents of the cell are below 1 µA, so the wiring drops only microvolts.
+`make rc` runs the rail rows on the RC extraction with `signoff sim` (`-D extraction=rc`). In its run of 2026-12-24, against the capacitance-only extraction of the `signoff run` of the same day, MR's V_SD moved by at most 0.001 mV, `vtop` by 0.01 mV, the tail share by 5·10⁻⁶ and I_b,sat/I_t by 1·10⁻⁵ at 25 of the 26 corner and common-mode points. At ss −40 °C 1.5 V and V_CM 0.15 V, MR's current read 0.022 nA (0.03 %) lower with wire resistance, so I_b,sat/I_t read 3.9252 against 3.9240 and MR's V_SD moved by 0.014 mV. That change lies within ngspice's default relative tolerance of 0.1 %, and the same corner at 1.8 V agreed to 1·10⁻⁵. The worst figures of `rail_headroom` and `rail_tail_share` were the same as with capacitance only (476.45 mV and 0.365), and `bias_ratio` spanned 3.925 to 4.161 against 3.924 to 4.161. The currents of the cell are below 1 µA, so the wiring drops only microvolts.
 
 ## Linear range
 
@@ -263,7 +266,7 @@ The testbench `xschem/tb_linrange.sch` measures the pair's transconductance over
 | Source | Value | Role |
 |---|---|---|
 | Vvdd | `CACE{vdd}`, the corner's supply | `vdd` |
-| Iref | `CACE{iref=75n}` | reference into `iref` |
+| Iref | `CACE{iref=37.5n}` | reference into `iref` |
 | Vcm | `CACE{vcm=0.15}` | replica gate `vcm` |
 | Vshift | 0 V (ohmic mode), −0.15 V (saturated mode) | input common mode `cmi` against `vcm` |
 | Vd, Einp, Einn | −0.4 V to 0.4 V in 1 mV steps | `inp` = `cmi` + ΔV_in/2, `inn` = `cmi` − ΔV_in/2 |
@@ -392,7 +395,7 @@ These are the figures of the `signoff run` of 2026-12-24, in which `v5_yield` wa
 | a V_5% ratio of 3.0001, 3 and 2.9999 against a bound of 3 | 1, 1 and 0 |
 | a non-finite ratio or bound; a limits file that is missing or garbled, lacks the `v5_ratio` row, holds it twice, or gives its `min` as text, NaN or not at all | an error, and a run that measured its sweeps still fails |
 
-It also runs the bench on the schematic netlist at tt 27 °C 1.8 V and compares G_m(0) from the sweep with an ac analysis at ΔV_in = 0 of the same circuit, within 0.5 %. In its run of 2026-12-24 the sweep gave 2452.3 nS (ohmic) and 5711.5 nS (saturated), and the ac analysis 2452.3 nS and 5711.2 nS. The converted deck ran first with `signoff sim signoff/ohmic_amp.toml linrange --corner tt_27_1v8 --schematic`, with a ratio of 4.787 at V_CM = 0.15 V.
+It also runs the bench on the schematic netlist at tt 27 °C 1.8 V and compares G_m(0) from the sweep with an ac analysis at ΔV_in = 0 of the same circuit, within 0.5 %. In its run of 2026-12-24 (`pytest -s`) the sweep gave 1301.8 nS (ohmic) and 3104.5 nS (saturated), and the ac analysis 1301.8 nS and 3104.3 nS. The converted deck also runs with `signoff sim signoff/ohmic_amp.toml linrange --corner tt_27_1v8 --schematic`, which gave a ratio of 4.624 at V_CM = 0.15 V on 2026-12-24.
 
 The prediction of these figures from the fitted devices (`probias predict`, open in `signoff/pending`) is not built yet.
 
