@@ -86,7 +86,7 @@ The sinks' ratio counts MNB's current, so it cannot see MT. A tail drawn larger 
 | `tail_ratio_high_cm` | 3.8 to 4.2, all 13 corners, V_CM 0.4 V | 3.979 to 4.100 | ff 85 °C 1.5 V |
 | `tail_ratio_spread` | sigma/mean at most 0.02, 40 mismatch samples | 0.0119 (0.15 V), 0.0120 (0.4 V) at both supplies | ss −40 °C 1.5 V and 1.8 V |
 
-The tail ratio is 1.5 % (85 °C) to 2.4 % (−40 °C) below the sinks' ratio at every corner, as the table shows (same run). When the pair has switched, MT keeps only a few hundred millivolts of V_SD, while MD, a diode, keeps a whole V_SG. MT then carries less than MD at the same gate voltage, through channel-length modulation and drain-induced barrier lowering at L = 2 µm. With the pair switched at tt 27 °C on the schematic, MT has 0.228 V of V_SD against MD's 0.773 V, and carries 0.9817 of MD's current. `make test` compares that current ratio with the tail ratio over the sinks' ratio (3.916 against 3.989, also 0.9817) within 0.003. These figures come from the test run of 2026-12-24 (`pytest -s`). It also holds I_t within 0.2 % of the rail bench's figure, and I_b,sat and the ratio within 5 % of the sinks' figures.
+The tail ratio is 1.5 % (85 °C) to 2.4 % (−40 °C) below the sinks' ratio at every corner, as the table shows (same run). When the pair has switched, MT keeps only a few hundred millivolts of V_SD, while MD, a diode, keeps a whole V_SG. MT then carries less than MD at the same gate voltage, through channel-length modulation and drain-induced barrier lowering at L = 2 µm. With the pair switched at tt 27 °C on the schematic, MT has 0.228 V of V_SD against MD's 0.773 V, and carries 0.9817 of MD's current. `make test` compares that current ratio with the tail ratio over the sinks' ratio (3.916 against 3.989, also 0.9817) within 0.003. These figures come from the test run of 2026-12-24 (`pytest -s`). The same tests hold I_t within 0.2 % of the rail bench's figure, and I_b,sat and the ratio within 5 % of the sinks' figures.
 
 | Corner | Tail ratio, 0.15 V | Sink ratio, 0.15 V | Difference | Tail ratio, 0.4 V | Sink ratio, 0.4 V | Difference |
 |---|---|---|---|---|---|---|
