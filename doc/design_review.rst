@@ -133,7 +133,7 @@ A finding's severity is high when a binding row or the block fails, medium when 
      - The rows as first planned need about 540 runs per ``signoff run``, far over the budget of CI.
      - medium
      - Rows of one testbench share runs, the mismatch deck prints both common modes at once, and each amplifier deck is timed at tt before its row is added.
-     - The linrange rows at the common-mode floor share the runs of ``v5_ratio``, so the ``signoff run`` of 2026-12-24 simulated 106 linrange decks where the previous one simulated 119. Open: the amplifier's decks, each to be timed before its row is added, are not built.
+     - The linrange rows at the common-mode floor share the runs of ``v5_ratio``, so an earlier ``signoff run`` of 2026-12-24 simulated 106 linrange decks where the one before simulated 119. The mismatch rows ``tail_ratio_spread`` and ``v5_yield`` share their 160 samples, so the latest ``signoff run`` of 2026-12-24 simulated 186 linrange decks and took 766 s on two cores. Open: the amplifier's decks, each to be timed before its row is added, are not built.
    * - DR25
      - A Miller capacitor returned into the pFET cascode lands on a node that follows ``vdd``, so PSRR at 1 kHz stays near 49 dB.
      - medium
