@@ -37,7 +37,7 @@ The `startup` testbench (`sim/benches/startup.spice`) ramps `vdd` and `iref` fro
 | ff −40 °C | 46.1 | 48.1 |
 | ff 85 °C | 83.9 | 169.8 |
 
-CM sets this time as well as the damping of the rail loop (see Rail loop). At the 37.5 nA reference, trial copies of the cell with other plates went through `signoff sim` of the startup bench on the extracted cell and `make probes` on 2026-12-24. These copies are not kept in the project. At 40 × 40 µm the slowest start-up took 197.75 µs, just inside the row. At 34 × 34 µm it took 141 µs, but the rail step's undershoot on the extracted netlist rose to 0.317 at ff 85 °C 1.8 V. The cell keeps 37 × 37 µm, which took 173.75 µs (ss 85 °C 1.8 V) with an undershoot of at most 0.264.
+CM sets this time as well as the damping of the rail loop (see Rail loop). The plate sizes tried at the 37.5 nA reference, with their start-up times and undershoots, are listed under Flatness edge in Linear range.
 
 The fault `no_startup` removes MS from the schematic and the layout. In the same `signoff run` its cell did not settle within the 1 ms transient at the six −40 °C corners, and took 223.3 µs to 330.6 µs at the other seven, so all 13 corners were outside the row.
 
