@@ -26,13 +26,18 @@ def model_library(environ=os.environ):
     return library
 
 
-def load_corners(path=LIMITS):
-    """Return the specification's corners, each with a name, process, temperature and supply."""
+def read_table(path, key, what):
+    """Return the entries under one key of the specification's TOML file."""
     try:
         with open(path, "rb") as handle:
-            corners = tomllib.load(handle).get("corner", [])
+            return tomllib.load(handle).get(key, [])
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ProbiasError(f"cannot read the corners of {path}: {error}") from None
+        raise ProbiasError(f"cannot read the {what} of {path}: {error}") from None
+
+
+def load_corners(path=LIMITS):
+    """Return the specification's corners, each with a name, process, temperature and supply."""
+    corners = read_table(path, "corner", "corners")
     if not corners:
         raise ProbiasError(f"no corners in {path}")
     names = set()
@@ -54,11 +59,7 @@ def load_corners(path=LIMITS):
 
 def spec_limit(row, key, path=LIMITS):
     """Return one bound ("min" or "max") of a [[spec]] row of the specification."""
-    try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ProbiasError(f"cannot read the rows of {path}: {error}") from None
+    rows = read_table(path, "spec", "rows")
     if not isinstance(rows, list):
         raise ProbiasError(f"the spec entries of {path} are not a list of rows")
     found = [entry for entry in rows if isinstance(entry, dict) and entry.get("name") == row]
