@@ -169,11 +169,16 @@ def read_devices(text):
     return devices
 
 
+def in_group(device, group):
+    """Return whether a device of read_devices belongs to a group, with drain and source in either order."""
+    kind, gate, drain, source = GROUPS[group]
+    return device["kind"] == kind and device["gate"] == gate and {device["drain"], device["source"]} == {drain, source}
+
+
 def find_group(devices, group):
     """Return the devices of one group, with drain and source in either order."""
     kind, gate, drain, source = GROUPS[group]
-    found = [device for device in devices if device["kind"] == kind and device["gate"] == gate
-             and {device["drain"], device["source"]} == {drain, source}]
+    found = [device for device in devices if in_group(device, group)]
     if not found:
         raise ProbiasError(f"no {group} device ({kind}fet, gate {gate}, between {drain} and {source})")
     return found

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sim" / "benches"))
 from probias import ProbiasError, theory  # noqa: E402
 from probias.kit import corner_lines, find_corner, load_corners  # noqa: E402
-from probias.spice import CARD, GROUPS, deck_parameters, net_name, spice_number  # noqa: E402
+from probias.spice import CARD, GROUPS, deck_parameters, in_group, net_name, spice_number  # noqa: E402
 import linrange  # noqa: E402
 
 EdgeError = ProbiasError
@@ -49,9 +49,8 @@ def is_sink(card):
     match = CARD.match(card)
     if not match:
         return False
-    kind, gate, drain, source = GROUPS["sink"]
-    ends = {net_name(match.group(2)), net_name(match.group(4))}
-    return match.group(7).lower() == kind and net_name(match.group(3)) == gate and ends == {drain, source}
+    drain, gate, source = (net_name(net) for net in match.group(2, 3, 4))
+    return in_group({"kind": match.group(7).lower(), "gate": gate, "drain": drain, "source": source}, "sink")
 
 
 def width_fields(line, continued):
