@@ -15,6 +15,11 @@ def main(argv=None):
     fit.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
     fit.add_argument("--run-dir", default=None, help="folder for the run folders (default build/fit)")
     fit.add_argument("--corners", default=None, help="specification with the corners (default signoff/ohmic_amp.limits.toml)")
+    predict = commands.add_parser("predict", help="signoff bench: predict G_m, V_L and V_5%% of the pair at the "
+                                  "corner and compare them with the cell's linrange bench")
+    predict.add_argument("--runs", default=None, help="with --report: the predict folder of a signoff run")
+    predict.add_argument("--report", default=None, help="write the table of every corner to this Markdown file")
+    predict.add_argument("--source", default="make predict", help="with --report: the run that made the folder")
     args = parser.parse_args(argv)
 
     try:
@@ -24,6 +29,11 @@ def main(argv=None):
         elif args.command == "fit":
             from probias import fit as fitting
             fitting.main(args)
+        elif args.command == "predict":
+            from probias import predict
+            if args.report is None:
+                return predict.main()
+            predict.write_report(args.runs, args.report, args.source)
     except ProbiasError as error:
         print(f"probias {args.command}: error: {error}", file=sys.stderr)
         return 1

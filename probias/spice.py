@@ -28,6 +28,20 @@ GROUPS = {
     "reference": ("n", "iref", "iref", "vss"),
 }
 
+# the rest of the pair's devices, which the prediction sizes from the schematic
+CELL_GROUPS = {
+    **GROUPS,
+    "pair_n": ("p", "inn", "outn", "vs"),
+    "tail": ("p", "vb", "vs", "vtop"),
+    "diode": ("p", "vb", "vb", "vtop"),
+    "fold_sink": ("n", "iref", "nd", "vss"),
+    "feed": ("n", "iref", "np", "vss"),
+    "mirror_diode": ("p", "vbp", "vbp", "vdd"),
+    "fold_source": ("p", "vbp", "ng", "vdd"),
+    "fold_bias": ("p", "vbp", "vbn", "vdd"),
+    "fold_diode": ("n", "nx", "nx", "vss"),
+}
+
 
 # Numbers and cards
 
@@ -165,20 +179,21 @@ def read_devices(text):
         check_sizes((width, length, count), card)
         drain, gate, source, bulk = (net_name(net) for net in match.group(2, 3, 4, 5))
         devices.append({"name": match.group(1).lower(), "kind": match.group(7).lower(), "drain": drain,
-                        "gate": gate, "source": source, "bulk": bulk, "squares": width / length * count})
+                        "gate": gate, "source": source, "bulk": bulk, "squares": width / length * count,
+                        "width": width, "length": length, "count": count, "fingers": fields.get("nf", "1")})
     return devices
 
 
-def in_group(device, group):
+def in_group(device, group, groups=GROUPS):
     """Return whether a device of read_devices belongs to a group, with drain and source in either order."""
-    kind, gate, drain, source = GROUPS[group]
+    kind, gate, drain, source = groups[group]
     return device["kind"] == kind and device["gate"] == gate and {device["drain"], device["source"]} == {drain, source}
 
 
-def find_group(devices, group):
+def find_group(devices, group, groups=GROUPS):
     """Return the devices of one group, with drain and source in either order."""
-    kind, gate, drain, source = GROUPS[group]
-    found = [device for device in devices if in_group(device, group)]
+    kind, gate, drain, source = groups[group]
+    found = [device for device in devices if in_group(device, group, groups)]
     if not found:
         raise ProbiasError(f"no {group} device ({kind}fet, gate {gate}, between {drain} and {source})")
     return found
