@@ -6,7 +6,7 @@ NETLIST := build/netlist/ohmic_pair.spice
 EXTRACTED := build/extracted/ohmic_pair.spice
 EDGE_JOBS ?= 4
 
-.PHONY: all netlist layout op edge probes theory fit test signoff rc lock clean
+.PHONY: all netlist layout op edge predict probes theory fit test signoff rc lock clean
 
 all: netlist layout benches
 
@@ -45,8 +45,17 @@ fit:
 test: $(NETLIST) benches
 	$(PYTHON) -m pytest -q tests
 
+# the bench commands run python3, which must be the environment's
+VENV_PATH := $(if $(wildcard .venv/bin/python),PATH="$(CURDIR)/.venv/bin:$$PATH",)
+
 signoff: all
-	signoff run $(CONFIG)
+	$(VENV_PATH) signoff run $(CONFIG)
+
+# prediction of the pair against its linrange bench at every corner, on the
+# extracted cell, into doc/ohmic_pair_predict.md
+predict: all
+	$(VENV_PATH) signoff sim $(CONFIG) predict --samples 0 --out build/predict
+	$(PYTHON) -m probias predict --runs build/predict/spec/predict --report doc/ohmic_pair_predict.md
 
 # rail rows on the RC extraction, outside CI, because one operating point takes
 # up to a minute and a half

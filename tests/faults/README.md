@@ -7,3 +7,4 @@ Each patch here plants one deliberate test bug in a copy of the project and has 
 | `no_startup.patch` | removes the start-up device MS from the schematic and the layout of `ohmic_pair` | `spec:startup_time` |
 | `tail_width_x4.patch` | scales the tail MT of `ohmic_pair` to four times its width (128 units in place of 32) in the schematic and the layout, and leaves MD alone, so I_b,sat/I_t is about 16 | `spec:v5_ratio` |
 | `tail_units_x125.patch` | scales MT of `ohmic_pair` by 1.25 (40 units in place of 32) in the schematic and the layout, and leaves MD alone, so the saturated tail carries about 5·I_t while the sinks still give 4 | `spec:tail_ratio` |
+| `beta_inverted.patch` | makes `probias predict` take I_t/I_b,sat in place of β = I_b,sat/2I_t, so its MD carries about I_t/2 and the predicted tail saturates there | `spec:prediction_gm` |
