@@ -52,8 +52,8 @@ A finding's severity is high when a binding row or the block fails, medium when 
    * - DR8
      - V_5% moves 1.85 % per 1 % of I_b,sat/I_t near 4, so a ratio inside the window of 3 to 5.15 can already miss the specification's 15 % prediction limit.
      - high
-     - The cell holds I_b,sat/I_t within ±5 % of 4, with MNB at 33 units against MR's 8u and one unit count for MT and MD (see Tail ratio in the user guide of ``ohmic_pair``).
-     - The project rows ``tail_ratio`` and ``tail_ratio_high_cm`` (3.8 to 4.2) at all 13 corners and both common modes were met in the ``signoff run`` of 2026-12-24, where the fault ``tail_units_x125`` failed ``tail_ratio``. Open: the prediction rows, because ``probias predict`` is not built.
+     - The cell holds I_b,sat/I_t within ±5 % of 4, with MNB at 33 units against MR's 8u and one unit count for MT and MD (see Tail ratio in the user guide of ``ohmic_pair``). ``probias predict`` takes β from the design's unit counts through the device tables at the design's node voltages, never from the simulated cell, and prints the simulated ratio beside it (see predict in the user guide of ``probias``).
+     - The project rows ``tail_ratio`` and ``tail_ratio_high_cm`` (3.8 to 4.2) at all 13 corners and both common modes were met in the ``signoff run`` of 2026-12-24, where the fault ``tail_units_x125`` failed ``tail_ratio``. The specification's prediction rows were met at all 13 corners in the ``make predict`` run of 2026-12-24 (at most 1.25 %, 0.16 % and 0.61 %), where ``probias predict`` printed the cell's tail ratio beside the predicted one, within 0.2 % at every corner. ``make test`` holds the predicted ratio at tt 27 °C within 5 % of the cell's.
    * - DR9
      - An item wildcard such as ``ohmic_amp:spec:*`` in the pending list covers every row of its check, so a met row that is missed later gives ``SIGNOFF OPEN`` and a green CI.
      - medium
@@ -77,8 +77,8 @@ A finding's severity is high when a binding row or the block fails, medium when 
    * - DR13
      - A κ fitted in weak inversion predicts the saturated V_5% about 40 % low at the pair's moderate-inversion density, against the specification's 15 % prediction limit.
      - high
-     - ``probias fit`` fits a model per device and corner that gives κ_eff at any density, and ``predict`` is to solve the pair with device tables (DR19).
-     - ``tests/test_fit.py`` compares κ_eff with U_T·g_m/I_D of ngspice's operating point at 0.003, 0.5 and 20 nA per square within 4 %, met in ``make test``. Open: the prediction rows, because ``probias predict`` is not built.
+     - ``probias fit`` fits a model per device and corner that gives κ_eff at any density, and ``probias predict`` solves the pair with device tables at every corner and mode (DR19, see predict in the user guide of ``probias``).
+     - ``tests/test_fit.py`` compares κ_eff with U_T·g_m/I_D of ngspice's operating point at 0.003, 0.5 and 20 nA per square within 4 %, met in ``make test``. The specification's prediction rows were met at all 13 corners in the ``make predict`` run of 2026-12-24, with the pair solved on device tables at every corner. The closed form with κ_eff at each mode's density, printed beside it, missed the ohmic V_L by up to 16.2 % at −40 °C in the same run, so it gates nothing.
    * - DR14
      - A class-AB bias stack with an ideal sink needs its pFET control gate below ground at ss −40 °C 1.5 V, and short pFETs that fit leak enough to spread the output quiescent current far past the specification's 12 µA.
      - high
@@ -107,8 +107,8 @@ A finding's severity is high when a binding row or the block fails, medium when 
    * - DR19
      - A three-parameter EKV fit gives κ_eff 14 % high at the pair's density at ss −40 °C, so a prediction built on it cannot place the cold flatness edge.
      - high
-     - ``probias fit`` fits a five-parameter model (see fit in the user guide of ``probias``), and ``predict`` is to solve the pair with device tables at the cell's node voltages.
-     - ``tests/test_fit.py`` holds κ_eff of the five-parameter fit within 4 % of ngspice as for DR13, met in ``make test``. Open: the device tables, ``probias predict`` and its table-model test are not built.
+     - ``probias fit`` fits a five-parameter model (see fit in the user guide of ``probias``), and ``probias predict`` solves the pair with device tables swept at each corner, each device at the node voltages that the design gives it.
+     - ``tests/test_fit.py`` holds κ_eff of the five-parameter fit within 4 % of ngspice as for DR13, met in ``make test``. ``tests/test_predict.py`` holds the table model's bias and the pair at balance within 2 % of ngspice's operating point of the schematic at ss −40 °C 1.5 V, met in ``make test``. The specification's prediction rows were met at all 13 corners in the ``make predict`` run of 2026-12-24, with 0.21 % on V_5% at ss −40 °C 1.5 V.
    * - DR20
      - The drawn ``ohmic_pair`` takes 82 % of the specification's 20,000 µm² before C_c is added and before any widening for DR18.
      - medium

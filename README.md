@@ -14,16 +14,17 @@ The first cell, `ohmic_pair`, is drawn in xschem, laid out from a Magic Tcl scri
 | `make test` | runs the tests |
 | `make op` | runs the operating point of the schematic at all 13 corners and writes `doc/ohmic_pair_op.md` |
 | `make edge` | extracts the cell with `signoff extract` and steps MNB's width at each −40 °C corner (V_CM 0.15 V and 0.4 V) and four warm corners (0.4 V) with the linrange bench, to find the I_b,sat/I_t at which G_m(0) falls 5 % below the peak, into `doc/ohmic_pair_edge.md` (`sim/edge.py`) |
+| `make predict` | runs the `predict` bench of `signoff` at all 13 corners on the extracted pair and writes `doc/ohmic_pair_predict.md`: the G_m curve, V_L and V_5% that `python -m probias predict` foresees from the design, against the linrange bench |
 | `make theory` | runs `python -m probias theory`: the closed forms of the pair, V_5% of both tail modes and the thesis figures, recomputed |
 | `make fit` | runs `python -m probias fit`: U_T, κ, I_0 and an EKV model for every device and length of the schematics at all 13 corners, into `data/fits.csv` |
 | `make probes` | runs the design probes of the rail driver with `sim/probes/run.py` (the plain follower, a load step on `vtop` at five corners, and the power-up at three supply ramp times at three corners) |
 | `make layout` | draws every layout in Magic, into `build/layout/` |
 | `make benches` | netlists each xschem testbench and converts it into a plain deck in `build/benches/` |
-| `make signoff` | builds, then runs `signoff run signoff/ohmic_amp.toml` |
+| `make signoff` | builds, then runs `signoff run signoff/ohmic_amp.toml` with `.venv/bin` first on the path, because the `predict` bench needs numpy and scipy |
 | `make rc` | runs the rail rows on the RC extraction of the pair with `signoff sim`, which CI does not do (see the user guide of `ohmic_pair`) |
 | `make lock` | copies the locked files and adds the rows that are new on the locked pending list (`signoff/sync_pending.py`) |
 
-`.ci/run` installs what the project uses (Debian packages and a Python virtual environment in `.venv`), runs `make` and `make test`, runs the whole sign-off and prints `signoff/pending`. The Debian packages are installed only when it runs as root on a machine with apt-get. Otherwise it prints why the install was skipped and fails unless make, patch, rsync, tclsh and `python3 -m venv` already work.
+`.ci/run` installs what the project uses (Debian packages and a Python virtual environment in `.venv`), runs `make` and `make test`, runs the whole sign-off with `.venv/bin` first on the path and prints `signoff/pending`. The Debian packages are installed only when it runs as root on a machine with apt-get. Otherwise it prints why the install was skipped and fails unless make, patch, rsync, tclsh and `python3 -m venv` already work.
 
 ## Tools you need
 
@@ -46,7 +47,7 @@ The testbenches are drawn in xschem in the form that CACE reads, with `CACE{name
 
 | Folder | Contents |
 |---|---|
-| `probias/` | the sizing tool; its `spice.py` holds the ngspice runner, the netlist and `.param` readers and the bench command that `sim/` shares, and `kit.py` the corners and the kit's model lines |
+| `probias/` | the sizing tool; `predict.py` and `tables.py` hold the prediction and its device tables, `spice.py` holds the ngspice runner, the netlist and `.param` readers and the bench command that `sim/` shares, and `kit.py` the corners and the kit's model lines |
 | `data/` | device fits from `make fit` (generated, committed) |
 | `xschem/` | schematics, symbols and testbenches (`tb_*.sch`) |
 | `layout/` | Magic Tcl layout generators: one script a cell with its device table and placement, and `helpers.tcl`, the library of drawing helpers, the common-centroid core pattern and the mirror planner that every cell script sources |

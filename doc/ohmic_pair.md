@@ -397,7 +397,9 @@ These are the figures of the `signoff run` of 2026-12-24, in which `v5_yield` wa
 
 It also runs the bench on the schematic netlist at tt 27 °C 1.8 V and compares G_m(0) from the sweep with an ac analysis at ΔV_in = 0 of the same circuit, within 0.5 %. In its run of 2026-12-24 (`pytest -s`) the sweep gave 1301.8 nS (ohmic) and 3104.5 nS (saturated), and the ac analysis 1301.8 nS and 3104.3 nS. The converted deck also runs with `signoff sim signoff/ohmic_amp.toml linrange --corner tt_27_1v8 --schematic`, which gave a ratio of 4.624 at V_CM = 0.15 V on 2026-12-24.
 
-The prediction of these figures from the fitted devices (`probias predict`, open in `signoff/pending`) is not built yet.
+### Prediction
+
+`probias predict` predicts these sweeps from the schematic's unit counts, the bench's conditions and device tables swept at each corner, and compares them with the linrange bench on the extracted cell (see predict in the user guide of `probias`). The specification's rows `prediction_gm`, `prediction_vl` and `prediction_v5` hold each error at 15 % or less. In the `make predict` run of 2026-12-24, at V_CM 0.15 V, the greatest errors over the 13 corners were 1.25 % for the G_m curve, 0.16 % for V_L and 0.61 % for V_5%, and the cell's tail ratio lay within 0.2 % of the predicted one at every corner ([ohmic_pair_predict.md](ohmic_pair_predict.md)).
 
 ## Use in ohmic_amp
 

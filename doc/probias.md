@@ -1,13 +1,14 @@
 # probias, the sizing tool
 
-`probias` is the Python package that carries the analysis of the ohmic-biased pair and fits the kit's transistors for it. You run it from the repository's root as `python -m probias COMMAND`, with numpy, scipy and sympy from `requirements.txt` and ngspice on the path. Two commands are built so far.
+`probias` is the Python package that carries the analysis of the ohmic-biased pair and fits the kit's transistors for it. You run it from the repository's root as `python -m probias COMMAND`, with numpy, scipy and sympy from `requirements.txt` and ngspice on the path. Three commands are built so far.
 
 | Command | Reads | Writes |
 |---|---|---|
 | `theory` | nothing | the closed forms, V_5% of both tail modes, the flatness edge, the fixed-rail case and the table of thesis figures, on standard output |
 | `fit` | `$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice`, the corners of `signoff/ohmic_amp.limits.toml` and the cell schematics under `xschem/` | `data/fits.csv`, and one run folder for each sweep under `build/fit/` |
+| `predict` | as a `signoff` bench: the corner's model header and netlist from `signoff`, the schematic netlist `build/netlist/ohmic_pair.spice`, the converted linrange deck `build/benches/linrange.spice` and `data/fits.csv` | the predicted and simulated G_m, V_L and V_5% of both tail modes and their errors, as `name = number` lines; device tables and G_m curves in the run folder |
 
-`gmid`, `size`, `emit` and `predict` are not built yet, and `signoff/pending` lists them.
+`gmid`, `size` and `emit` are not built yet, and `signoff/pending` lists them.
 
 ## theory
 
@@ -90,6 +91,86 @@ In the `python -m probias fit` run of 2026-12-24 (78 sweeps, 34 s on 8 cores) th
 
 `fit` stops with an error that names the device, length and corner when ngspice fails, prints an error line or is missing, when the sweep file is missing, garbled, short or over the wrong gate range, when the device conducts at the lowest gate voltage, when no current lies in weak inversion (below 0.01 nA per square), when U_T is more than 15 % off kT/q, when κ falls outside 0 to 1, when the model misses g_m/I_D by more than 8 % or the current by more than 10 % over the band, or when it does not rise 50 mV above the band. A kit that is not on the machine (`PDK=nokit`), a corner without a numeric temperature and supply, a corner listed twice, and a FET symbol or model in the schematics other than nfet_01v8 and pfet_01v8 fail before any run. The file is written only when every sweep has been fitted, through a temporary file, so a failed run leaves the previous `data/fits.csv` as it was.
 
+## predict
+
+`predict` tells you how well the tool's model of the pair foresees the drawn cell. It runs as the `signoff` bench `predict` (`python3 -m probias predict`, in `signoff/ohmic_amp.toml`) once at each corner. It simulates the linrange testbench on the netlist that `signoff` hands it, predicts the same two sweeps from the design and the kit's devices, and prints how far apart they are. The specification's rows `prediction_gm`, `prediction_vl` and `prediction_v5` hold the greater error of the two tail modes at 15 % or less at all 13 corners, on the extracted cell.
+
+The bench needs numpy and scipy, so `python3` must be the project's environment. `make signoff`, `make predict` and `.ci/run` put `.venv/bin` first on the path. To run one corner while you design, type:
+
+    PATH=$PWD/.venv/bin:$PATH signoff sim signoff/ohmic_amp.toml predict --corner ss_m40_1v5
+
+`make predict` runs all 13 corners on the extracted cell and writes the table [ohmic_pair_predict.md](ohmic_pair_predict.md) with `python -m probias predict --runs build/predict/spec/predict --report doc/ohmic_pair_predict.md`.
+
+### What the prediction takes
+
+No current or voltage of the simulated cell enters the prediction. It takes the ΔV_in points of the simulated sweep and nothing else from it.
+
+| Input | Where it comes from |
+|---|---|
+| unit sizes and counts of every device | the schematic netlist: M1, M2, MT, MD and MR must share one single-finger pFET unit (20/2 µm), and MN0, MNB, MNF and MNP one nFET unit (2/8 µm) |
+| `iref`, V_CM, the drains' voltage and the saturated mode's shift of the inputs | the converted linrange deck (`.param` lines and its one `alter vshift` line); a V_CM or supply that `signoff` sets in its header wins |
+| the devices at the corner | device tables, swept in ngspice at the corner with `signoff`'s model header |
+| U_T and κ_eff for the closed form | `data/fits.csv` at the corner |
+
+Each device table is a nested DC sweep of one unit with its bulk at ground, written to the run folder (`core`, `mirror`, `fold`, `pair` and `tail`, each a `.spice` deck and a `.txt` table). The tables hold ln I_D and are read with cubic splines. A table with the source at the bulk divides I_D by 1 − e^(−V_D/U_T), with U_T = kT/q at the corner, so that it stays smooth down to a few millivolts of drain voltage. Gate voltages at which any current of the table is at or below 10⁻¹⁸ A are cut off, and a bias outside a table is an error.
+
+| Table | Unit | Grid |
+|---|---|---|
+| `core` | pFET unit, source at the bulk | gate 0.1 V to VDD in 2.5 mV, drain 5 mV to VDD in 5 mV |
+| `mirror` | nFET mirror unit, source at the bulk | the same |
+| `fold` | MX's 8/1 µm unit, source at the bulk | the same |
+| `pair` | pFET unit, drain at the bench's drain voltage | the gates that the sweep reaches, 20 mV beyond, and the source 0 V to 0.6 V below the bulk, both in 1 mV |
+| `tail` | pFET unit, source at the bulk | MT's gate ±10 mV in 2.5 mV, drain 1 mV to 0.6 V in 1 mV |
+
+### How the pair is solved
+
+1. The reference diode's gate voltage is the one at which MN0's 4 units carry `iref`. Each unit of the nFET mirror then carries what its table gives at that gate and at its own drain voltage.
+2. MNP feeds MPD, and MPL and MPB copy its current by their W/L over MPD's. MR's drain `nd` sits one V_GS of MX above ground at MPB's current, because MC and MB share a gate and carry equal currents.
+3. MR carries MNF's 9 units at `nd`, less MPL's current, and I_t is k times that. `vtop` lies one V_SG of MR above V_CM, with MR's drain at `nd`.
+4. The sink MNB carries its 33 units at V_DS = `vb`. The tool takes β = I_b,sat/2I_t, and MD's 32 units carry 2β·I_t, which sets `vb`. These two steps repeat until `vb` moves less than 0.1 µV.
+5. At each ΔV_in of the sweep, KCL at the pair's source node is solved by bisection: MT at MD's gate voltage and its own V_SD carries what M1 and M2 carry at their gate and source voltages, with their drains at the bench's drain voltage. The saturated mode shifts both inputs as the deck does.
+6. The predicted sweeps are measured by the code that measures the cell, `measure` and `figures` of `sim/benches/linrange.py`: V_5%, I_b,sat as half the saturated mode's swing, and V_L = I_b,sat/G_m(0) of each mode.
+
+β is the design's ratio taken through the kit's devices at the design's node voltages, not a simulated figure. The unit counts alone give I_b,sat/I_t = 33/8 = 4.125 (`ratio_units`). MNB, with its drain at `vb`, carries less than its count, and `ratio_design` is 3.93 to 4.03 over the corners. The simulated I_b,sat/I_t of the cell, as the linrange bench defines it, is printed beside the prediction as `tail_ratio_simulated`, with the prediction's own `tail_ratio_predicted`, so you can see whether a miss lies in the replica or in the model (Design review of the plan, DR8).
+
+### Errors
+
+One definition of each error is used, in `probias/predict.py` and here.
+
+| Figure | Definition |
+|---|---|
+| `gm_error_pct` | the largest \|G_m,predicted − G_m,simulated\| over \|ΔV_in\| ≤ 2·V_L of the simulated mode, relative to the simulated G_m(0), in per cent |
+| `vl_error_pct` | \|V_L,predicted − V_L,simulated\| / V_L,simulated, in per cent |
+| `v5_error_pct` | \|V_5%,predicted − V_5%,simulated\| / V_5%,simulated, in per cent |
+
+Both curves are differentiated the same way, by central differences on the sweep's 1 mV grid. Each gated figure is the greater of the two tail modes, and the figures of each mode are printed as well (`gm_error_ohmic_pct` and so on). The linrange sweep ends at ±0.4 V, so the window stops there when 2·V_L lies beyond it: in the ohmic mode 2·V_L is 430 mV to 490 mV, and the window is the whole sweep. `signoff` judges each corner on its own, so the tool has no worst corner of its own, except in the report of `make predict`.
+
+### Closed form beside it
+
+The closed forms of `theory` are printed beside the prediction with the same β, U_T from the fits and κ_eff = U_T·g_m/I_D of the fitted model at one input device's predicted density at balance in each mode (DR13): V_L = (U_T/κ_eff)(I_b,sat/I_t + 2) and V_5% from the closed-form G_m in the ohmic mode, 2U_T/κ_eff and 0.2274·2U_T/κ_eff in the saturated mode. These figures (`vl_closed_ohmic_mv`, `v5_closed_error_ohmic_pct` and so on) gate nothing. The tool does not switch between the closed form and the solved pair by corner: the solved pair is the gated prediction at every corner and in both modes.
+
+### Results
+
+In the `make predict` run of 2026-12-24 on the extracted cell, at the linrange bench's V_CM of 0.15 V, the greatest errors over the 13 corners were 1.25 % for the G_m curve (tt −40 °C 1.8 V), 0.16 % for V_L (tt 27 °C) and 0.61 % for V_5% (tt 27 °C). The closed form with κ_eff missed the ohmic V_L by 7.3 % to 9.6 % at 27 °C and 85 °C, and by 16.0 % to 16.2 % at −40 °C, where κ_eff at the ohmic density is 0.458. The table of every corner is in [ohmic_pair_predict.md](ohmic_pair_predict.md).
+
+The greatest G_m curve error lies at the sweep's first point, ΔV_in = −0.4 V, at the two −40 °C 1.8 V corners of the tt and ss processes (1.25 % and 0.87 %). There the simulated `vtop` of the first point lies 61 µV (tt) and 42 µV (ss) off the next point's, and the replica's current 0.14 % and 0.10 %, an offset that the DC sweep leaves at its starting point. The same corners at 1.5 V give 0.12 % and 0.13 %.
+
+The grids of the pair's tables were chosen by these runs of `signoff sim ... predict --corner ss_m40_1v5` on 2026-12-24, each on the extracted cell.
+
+| Tables of the pair and MT | G_m curve error | V_L error | V_5% error | Time of the run |
+|---|---|---|---|---|
+| the `core` table (5 mV drain) for MT, the pair's source in 5 mV | 0.76 % | 0.20 % | 3.75 % | 23 s |
+| the same with the drain and the source in 2.5 mV | 0.45 % | 0.08 % | 1.03 % | 29 s |
+| the drain in 1 mV, the source in 5 mV | 0.78 % | 0.21 % | 3.73 % | 59 s |
+| the drain in 5 mV, the source in 1 mV to 0.6 V | 0.65 % | 0.10 % | 1.51 % | 30 s |
+| the `pair` and `tail` tables above, kept | 0.13 % | 0.13 % | 0.21 % | 30 s |
+
+The fault `beta_inverted` (`tests/faults/beta_inverted.patch`) makes the tool take I_t/I_b,sat in place of β, so its MD carries about I_t/2. In a `signoff sim` of the patched copy at ss −40 °C 1.5 V on 2026-12-24 the G_m curve error was 91.7 %, V_L 62.4 % and V_5% 83.4 %, and `signoff run` holds it to failing `prediction_gm`.
+
+### Failures
+
+`predict` exits with an error, which `signoff` counts as a failed run, when an environment variable of the bench is missing, when the schematic netlist or the converted deck is not built, when a group of devices is missing, mixes unit sizes or has more than one finger, when the deck lacks `iref`, V_CM or the drains' voltage or shifts the inputs other than once, when the fits have no row for the corner, when ngspice fails or a table file is missing, garbled, short or off its grid, when a bias falls outside a table, when MR would carry no current, when the sink and the diode do not settle, when KCL has no solution inside the tables, and when a sweep of the cell is missing or garbled or a simulated V_L or V_5% is zero.
+
 ## Checks
 
 `make test` runs these checks of the tool.
@@ -108,3 +189,10 @@ In the `python -m probias fit` run of 2026-12-24 (78 sweeps, 34 s on 8 cores) th
 | the weak-inversion line I_0·e^(κV_G/U_T) against the current of ngspice's operating point inside the fitted decade, pfet_01v8 L = 2 µm at ss −40 °C 1.5 V and nfet_01v8 L = 1 µm at tt 27 °C | `tests/test_fit.py` | 5 % |
 | the committed sweep in `tests/cases/fit/` gives the committed row | `tests/test_fit.py` | 0.01 % |
 | U_T and κ recovered from a made-up exponential, and each failure above | `tests/test_fit.py` | |
+| the G_m curve error of curves 10 % apart at one point inside the window, with a larger gap outside it | `tests/test_predict.py` | exact |
+| G_m curve, V_L and V_5% errors at 15.1 % and 14.9 %, high and low, against the specification's 15 % | `tests/test_predict.py` | |
+| the greater of the two modes and the worst of two corners, each in both orders | `tests/test_predict.py` | |
+| the closed-form V_L and V_5% at tt 27 °C against (U_T/κ_eff)(I_b,sat/I_t + 2) and 2U_T/κ_eff·acosh of the quadratic, from the fits | `tests/test_predict.py` | 0.1 % and 0.5 % |
+| the solved pair's V_L and V_5% at tt 27 °C against those hand figures, and the saturated V_L against 2U_T/κ_eff | `tests/test_predict.py` | 15 % |
+| DR19: the solved bias and the pair at balance against ngspice's operating point of the schematic at ss −40 °C 1.5 V (`vtop`, `vb`, `nd`, MR's, MNB's and the tail's currents, MT's V_SD) | `tests/test_predict.py` | 2 % |
+| a device table read back between its points, and each failure above | `tests/test_predict.py` | |
