@@ -86,6 +86,17 @@ def trim(gates, current, name):
 
 # Tables
 
+def look_up(table, gate, other, name):
+    """Return the gate, the other voltage and the table's values, all in one broadcast shape."""
+    gate, other = np.broadcast_arrays(np.asarray(gate, float), np.asarray(other, float))
+    try:
+        values = table(np.column_stack([other.ravel(), gate.ravel()]))
+    except ValueError:
+        raise ProbiasError(f"a bias lies outside the table: gate {gate.min():.4g} V to {gate.max():.4g} V, "
+                           f"{name} {other.min():.4g} V to {other.max():.4g} V") from None
+    return gate, other, values.reshape(gate.shape)
+
+
 class DrainTable:
     """I_D of one unit with its source at the bulk, over gate and drain voltage magnitudes.
 
@@ -100,14 +111,8 @@ class DrainTable:
         self.table = RegularGridInterpolator((drains, gates), smooth, method="cubic")
 
     def __call__(self, gate, drain):
-        gate, drain = np.broadcast_arrays(np.asarray(gate, float), np.asarray(drain, float))
-        points = np.column_stack([drain.ravel(), gate.ravel()])
-        try:
-            values = self.table(points)
-        except ValueError:
-            raise ProbiasError(f"a bias lies outside the table: gate {gate.min():.4g} V to {gate.max():.4g} V, "
-                               f"drain {drain.min():.4g} V to {drain.max():.4g} V") from None
-        return (np.exp(values) * (1 - np.exp(-drain.ravel() / self.ut))).reshape(gate.shape)
+        gate, drain, values = look_up(self.table, gate, drain, "drain")
+        return np.exp(values) * (1 - np.exp(-drain / self.ut))
 
     def gate_for(self, current, drain=None):
         """Return the gate voltage at which the unit carries a current; drain None is a diode."""
@@ -136,14 +141,7 @@ class SourceTable:
         self.table = RegularGridInterpolator((sources, gates), np.log(current), method="cubic")
 
     def __call__(self, gate, source):
-        gate, source = np.broadcast_arrays(np.asarray(gate, float), np.asarray(source, float))
-        points = np.column_stack([source.ravel(), gate.ravel()])
-        try:
-            values = self.table(points)
-        except ValueError:
-            raise ProbiasError(f"a bias lies outside the table: gate {gate.min():.4g} V to {gate.max():.4g} V, "
-                               f"source {source.min():.4g} V to {source.max():.4g} V") from None
-        return np.exp(values).reshape(gate.shape)
+        return np.exp(look_up(self.table, gate, source, "source")[2])
 
 
 def _bisect(function, low, high, tolerance=1e-9):
