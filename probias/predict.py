@@ -187,16 +187,15 @@ def bias(design, conditions, core, mirror, fold):
 
 def _replica_gate(core, current, vcm, nd):
     """Return V_SG of MR with its drain at nd and its gate at vcm."""
-    low, high = float(core.gates[0]), float(core.gates[-1])
+    # keep MR's drain inside the table, V_SD = V_CM + V_SG - nd, clear of rounding at its ends
+    low = max(float(core.gates[0]), float(core.drains[0]) + nd - vcm + 1e-9)
+    high = min(float(core.gates[-1]), float(core.drains[-1]) + nd - vcm - 1e-9)
 
     def gap(gate):
-        drain = vcm + gate - nd
-        if drain < float(core.drains[0]):
-            return -math.inf
-        return math.log(float(core(gate, drain)) / current)
-    if gap(high) < 0:
+        return math.log(float(core(gate, vcm + gate - nd)) / current)
+    if not low < high or gap(low) > 0 or gap(high) < 0:
         raise ProbiasError(f"no gate voltage in the table carries MR's {current:.4g} A")
-    return tables._bisect(gap, low, high)
+    return tables.bisect(gap, low, high)
 
 
 # Pair

@@ -126,7 +126,7 @@ class DrainTable:
         bottom = max(low, float(self.drains[0])) if drain is None else low
         if not current > 0 or gap(bottom) > 0 or gap(top) < 0:
             raise ProbiasError(f"no gate voltage in the table carries {current:.4g} A")
-        return _bisect(gap, bottom, top)
+        return bisect(gap, bottom, top)
 
 
 class SourceTable:
@@ -144,7 +144,7 @@ class SourceTable:
         return np.exp(look_up(self.table, gate, source, "source")[2])
 
 
-def _bisect(function, low, high, tolerance=1e-9):
+def bisect(function, low, high, tolerance=1e-9):
     """Return the root of a rising function between low and high."""
     for _ in range(200):
         middle = (low + high) / 2

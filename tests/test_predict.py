@@ -254,6 +254,18 @@ def test_drain_table_reproduces_a_weak_inversion_device():
         table(0.95, 0.1)
 
 
+def test_replica_gate_stays_inside_the_table_at_a_high_common_mode():
+    # a drain-table pFET whose top gate would put MR's drain past the table's last drain voltage
+    ut, n = 0.0259, 1.4
+    gates, drains = np.arange(0.1, 1.0, 0.0025), np.arange(0.005, 1.0, 0.005)
+    current = 1e-15 * np.exp(gates / (n * ut))[None, :] * (1 - np.exp(-drains / ut))[:, None]
+    table = tables.DrainTable(gates, drains, current, ut)
+    wanted = float(table(0.7, 0.7 + 0.4 - 0.27))
+    assert predict._replica_gate(table, wanted, 0.4, 0.27) == pytest.approx(0.7, abs=1e-6)
+    with pytest.raises(ProbiasError, match="no gate voltage"):
+        predict._replica_gate(table, 1e3 * wanted, 0.4, 0.27)
+
+
 # Runs on the schematic netlist
 
 def header_file(folder, corner):
