@@ -151,7 +151,7 @@ The closed forms of `theory` are printed beside the prediction with the same β,
 
 ### Results
 
-In the `make predict` run of 2026-12-24 on the extracted cell, at the linrange bench's V_CM of 0.15 V, the greatest errors over the 13 corners were 1.25 % for the G_m curve (tt −40 °C 1.8 V), 0.16 % for V_L (tt 27 °C) and 0.61 % for V_5% (tt 27 °C). The closed form with κ_eff missed the ohmic V_L by 7.3 % to 9.6 % at 27 °C and 85 °C, and by 16.0 % to 16.2 % at −40 °C, where κ_eff at the ohmic density is 0.458. The table of every corner is in [ohmic_pair_predict.md](ohmic_pair_predict.md).
+In the `make predict` run of 2026-12-24 on the extracted cell, at the linrange bench's V_CM of 0.15 V, the greatest errors over the 13 corners were 1.25 % for the G_m curve (tt −40 °C 1.8 V), 0.16 % for V_L (tt 27 °C) and 0.61 % for V_5% (tt 27 °C). The closed form with κ_eff missed the ohmic V_L by 7.3 % to 9.6 % at 27 °C and 85 °C, and by 16.0 % to 16.2 % at −40 °C, where κ_eff at the ohmic density is 0.458. The table of every corner is in [ohmic_pair_predict.md](ohmic_pair_predict.md). The rows run at the bench's own V_CM. At the top of the common-mode range, `signoff sim ... predict --at vcm=0.4` on 2026-12-24 gave 0.46 %, 0.06 % and 0.34 % at ff 85 °C 1.8 V, and 0.11 %, 0.10 % and 0.15 % at ss −40 °C 1.8 V.
 
 The greatest G_m curve error lies at the sweep's first point, ΔV_in = −0.4 V, at the two −40 °C 1.8 V corners of the tt and ss processes (1.25 % and 0.87 %). There the simulated `vtop` of the first point lies 61 µV (tt) and 42 µV (ss) off the next point's, and the replica's current 0.14 % and 0.10 %, an offset that the DC sweep leaves at its starting point. The same corners at 1.5 V give 0.12 % and 0.13 %.
 
