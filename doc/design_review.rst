@@ -53,7 +53,7 @@ A finding's severity is high when a binding row or the block fails, medium when 
      - V_5% moves 1.85 % per 1 % of I_b,sat/I_t near 4, so a ratio inside the window of 3 to 5.15 can already miss the specification's 15 % prediction limit.
      - high
      - The cell holds I_b,sat/I_t within ±5 % of 4, with MNB at 33 units against MR's 8u and one unit count for MT and MD (see Tail ratio in the user guide of ``ohmic_pair``). ``probias predict`` takes β from the design's unit counts through the device tables at the design's node voltages, never from the simulated cell, and prints the simulated ratio beside it (see predict in the user guide of ``probias``).
-     - The project rows ``tail_ratio`` and ``tail_ratio_high_cm`` (3.8 to 4.2) at all 13 corners and both common modes were met in the ``signoff run`` of 2026-12-24, where the fault ``tail_units_x125`` failed ``tail_ratio``. The specification's prediction rows were met at all 13 corners in the ``make predict`` run of 2026-12-24 (at most 1.25 %, 0.16 % and 0.61 %), where ``probias predict`` printed the cell's tail ratio beside the predicted one, within 0.2 % at every corner. ``make test`` holds the predicted ratio at tt 27 °C within 5 % of the cell's.
+     - The project rows ``tail_ratio`` and ``tail_ratio_high_cm`` (3.8 to 4.2) at all 13 corners and both common modes were met in the ``signoff run`` of 2026-12-24, where the fault ``tail_units_x125`` failed ``tail_ratio``. The specification's prediction rows were met at all 13 corners in the ``make predict`` run of 2026-12-24 (at most 1.25 %, 0.16 % and 0.61 %), where ``probias predict`` printed the cell's tail ratio beside the predicted one, within 0.2 % at every corner. The fault ``beta_inverted``, which takes I_t/I_b,sat in place of β, failed ``prediction_gm`` at all 13 corners (86.6 % to 91.8 %) in the ``signoff run`` of 2026-12-24. ``make test`` holds the predicted ratio at tt 27 °C within 5 % of the cell's.
    * - DR9
      - An item wildcard such as ``ohmic_amp:spec:*`` in the pending list covers every row of its check, so a met row that is missed later gives ``SIGNOFF OPEN`` and a green CI.
      - medium

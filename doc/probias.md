@@ -165,7 +165,7 @@ The grids of the pair's tables were chosen by these runs of `signoff sim ... pre
 | the drain in 5 mV, the source in 1 mV to 0.6 V | 0.65 % | 0.10 % | 1.51 % | 30 s |
 | the `pair` and `tail` tables above, kept | 0.13 % | 0.13 % | 0.21 % | 30 s |
 
-The fault `beta_inverted` (`tests/faults/beta_inverted.patch`) makes the tool take I_t/I_b,sat in place of β, so its MD carries about I_t/2. In a `signoff sim` of the patched copy at ss −40 °C 1.5 V on 2026-12-24 the G_m curve error was 91.7 %, V_L 62.4 % and V_5% 83.4 %, and `signoff run` holds it to failing `prediction_gm`.
+The fault `beta_inverted` (`tests/faults/beta_inverted.patch`) makes the tool take I_t/I_b,sat in place of β, so its MD carries about I_t/2. In a `signoff sim` of the patched copy at ss −40 °C 1.5 V on 2026-12-24 the G_m curve error was 91.7 %, V_L 62.4 % and V_5% 83.4 %. In the fault run of the `signoff run` of 2026-12-24 on a clean clone, `prediction_gm` failed at all 13 corners, with 86.6 % to 91.8 %, while the same run met the three rows on the drawn cell with the figures above.
 
 ### Failures
 
