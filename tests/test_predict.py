@@ -102,6 +102,11 @@ def test_relative_error_bad_input_fails(predicted, simulated, message):
         predict.relative_error(predicted, simulated, "V_5%")
 
 
+@pytest.mark.parametrize("predicted", [-90.0, -110.0])
+def test_relative_error_of_a_negative_value_is_positive(predicted):
+    assert predict.relative_error(predicted, -100.0, "V_L") == pytest.approx(10.0)
+
+
 @pytest.mark.parametrize("errors", [{"ohmic": 3.0, "saturated": 7.0}, {"ohmic": 7.0, "saturated": 3.0}])
 def test_greatest_mode_wins_in_both_orders(errors):
     assert predict.greatest(errors) == 7.0
@@ -191,6 +196,25 @@ def test_design_without_a_tail_fails(simulation_netlist):
         predict.read_design(text)
 
 
+def test_design_with_two_unit_sizes_in_a_group_fails(simulation_netlist):
+    # a second fold_bias card of twice the width, outside the core and the nFET mirror
+    text = simulation_netlist.read_text().replace(
+        ".ends", "XMPB2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 m=1\n.ends")
+    with pytest.raises(ProbiasError, match="fold_bias devices differ in unit size"):
+        predict.read_design(text)
+
+
+@pytest.mark.parametrize("device", ["XM1", "XM2"])
+def test_design_with_unequal_inputs_fails(simulation_netlist, device):
+    # one input device of 15 units against 16, in both orders
+    lines = simulation_netlist.read_text().splitlines()
+    card = next(index for index, line in enumerate(lines) if line.startswith(device + " "))
+    assert "mult=16 m=16" in lines[card + 1]
+    lines[card + 1] = lines[card + 1].replace("mult=16 m=16", "mult=15 m=15")
+    with pytest.raises(ProbiasError, match="M1 and M2 differ"):
+        predict.read_design("\n".join(lines) + "\n")
+
+
 def test_conditions_of_the_bench_deck():
     values = predict.read_conditions(linrange.DECK.read_text(), ".param vdd=1.8\n")
     assert values["vcm"] == pytest.approx(0.15)
@@ -214,6 +238,12 @@ def test_bad_bench_conditions_fail(change, message):
         predict.read_conditions(change(linrange.DECK.read_text()), ".param vdd=1.8\n")
 
 
+@pytest.mark.parametrize("iref", ["0", "-37.5n"])
+def test_reference_current_not_positive_fails(iref):
+    with pytest.raises(ProbiasError, match="not positive"):
+        predict.read_conditions(linrange.DECK.read_text(), f".param vdd=1.8\n.param iref={iref}\n")
+
+
 # Device tables
 
 def test_table_file_garbled_or_short_fails(tmp_path):
@@ -232,6 +262,21 @@ def test_table_file_garbled_or_short_fails(tmp_path):
         tables.read_grid(tmp_path / "none.txt", inner, outer, -1)
 
 
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_table_file_with_a_current_not_finite_fails(tmp_path, value):
+    inner, outer = np.array([0.1, 0.2, 0.3, 0.4]), np.array([0.005, 0.01])
+    text = " v-sweep id\n" + "".join(f"{-v} 1e-9\n" for _ in outer for v in inner)
+    (tmp_path / "t.txt").write_text(text.replace("1e-9", value, 1))
+    with pytest.raises(ProbiasError, match="a current is not finite"):
+        tables.read_grid(tmp_path / "t.txt", inner, outer, -1)
+
+
+def test_steps_of_three_points_fail():
+    assert len(tables.steps(0.0, 0.03, 0.01)) == 4
+    with pytest.raises(ProbiasError, match="fewer than four points"):
+        tables.steps(0.0, 0.02, 0.01)
+
+
 def test_trim_drops_the_gates_below_the_floor():
     gates = np.arange(6) * 0.1
     current = np.array([[-1e-21, 1e-17, 1e-15, 1e-13, 1e-11, 1e-9], [1e-20, 1e-19, 1e-15, 1e-13, 1e-11, 1e-9]])
@@ -241,12 +286,24 @@ def test_trim_drops_the_gates_below_the_floor():
         tables.trim(gates, current * 0 - 1, "t")
 
 
-def test_drain_table_reproduces_a_weak_inversion_device():
-    # I = I_0 e^(v_g/nU_T)(1 - e^(-v_d/U_T)) on the grid, read back between its points
-    ut, n = 0.0259, 1.4
+@pytest.mark.parametrize("lowest, kept", [(tables.CURRENT_FLOOR, 4), (1.001 * tables.CURRENT_FLOOR, 5)])
+def test_trim_drops_a_gate_at_the_floor(lowest, kept):
+    gates = np.arange(5) * 0.1
+    current = np.array([[lowest, 1e-15, 1e-13, 1e-11, 1e-9]] * 2)
+    assert len(tables.trim(gates, current, "t")[0]) == kept
+
+
+def weak_inversion_table(ut=0.0259, n=1.4):
+    # I = I_0 e^(v_g/nU_T)(1 - e^(-v_d/U_T)) on the grid
     gates, drains = np.arange(0.1, 0.9, 0.0025), np.arange(0.005, 1.0, 0.005)
     current = 1e-15 * np.exp(gates / (n * ut))[None, :] * (1 - np.exp(-drains / ut))[:, None]
-    table = tables.DrainTable(gates, drains, current, ut)
+    return tables.DrainTable(gates, drains, current, ut)
+
+
+def test_drain_table_reproduces_a_weak_inversion_device():
+    # read back between the grid's points
+    ut, n = 0.0259, 1.4
+    table = weak_inversion_table(ut, n)
     expected = 1e-15 * math.exp(0.40125 / (n * ut)) * (1 - math.exp(-0.0123 / ut))
     assert float(table(0.40125, 0.0123)) == pytest.approx(expected, rel=1e-6)
     assert table.gate_for(expected, 0.0123) == pytest.approx(0.40125, abs=1e-6)
@@ -256,14 +313,25 @@ def test_drain_table_reproduces_a_weak_inversion_device():
 
 def test_replica_gate_stays_inside_the_table_at_a_high_common_mode():
     # a drain-table pFET whose top gate would put MR's drain past the table's last drain voltage
-    ut, n = 0.0259, 1.4
-    gates, drains = np.arange(0.1, 1.0, 0.0025), np.arange(0.005, 1.0, 0.005)
-    current = 1e-15 * np.exp(gates / (n * ut))[None, :] * (1 - np.exp(-drains / ut))[:, None]
-    table = tables.DrainTable(gates, drains, current, ut)
+    table = weak_inversion_table()
     wanted = float(table(0.7, 0.7 + 0.4 - 0.27))
     assert predict._replica_gate(table, wanted, 0.4, 0.27) == pytest.approx(0.7, abs=1e-6)
-    with pytest.raises(ProbiasError, match="no gate voltage"):
-        predict._replica_gate(table, 1e3 * wanted, 0.4, 0.27)
+    for factor in (1e3, 1e-9):
+        with pytest.raises(ProbiasError, match="no gate voltage"):
+            predict._replica_gate(table, factor * wanted, 0.4, 0.27)
+
+
+@pytest.mark.parametrize("end, factor, inside", [
+    (0, 0.99, False), (0, 1.01, True), (-1, 1.01, False), (-1, 0.99, True)])
+def test_gate_for_just_past_each_end_of_the_table(end, factor, inside):
+    table = weak_inversion_table()
+    gates = table.gates
+    target = factor * float(table(gates[end], 0.0123))
+    if inside:
+        assert table.gate_for(target, 0.0123) == pytest.approx(gates[end], abs=0.001)
+    else:
+        with pytest.raises(ProbiasError, match="no gate voltage in the table"):
+            table.gate_for(target, 0.0123)
 
 
 # Runs on the schematic netlist
