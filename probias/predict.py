@@ -97,7 +97,7 @@ def unit(devices, group):
     sizes = {(device["width"], device["length"]) for device in found}
     if len(sizes) != 1:
         raise ProbiasError(f"the {group} devices differ in unit size: {sorted(sizes)}")
-    if any(device["fingers"] != "1" for device in found):
+    if any(spice_number(device["fingers"]) != 1 for device in found):
         raise ProbiasError(f"a {group} device has more than one finger")
     width, length = sizes.pop()
     return found[0]["kind"], width, length, sum(device["count"] for device in found)
@@ -134,8 +134,9 @@ def read_conditions(deck_text, header_text):
         raise ProbiasError(f"the bench shifts the inputs {len(shifts)} times, not once, for the saturated mode")
     values = {name: spice_number(parameters[name]) for name in ("iref", "vcm", "vdrain", "vdd")}
     values["shift"] = {"ohmic": 0.0, "saturated": spice_number(shifts[0])}
-    if not values["iref"] > 0:
-        raise ProbiasError(f"iref is {values['iref']}, not positive")
+    for name in ("iref", "vdd"):
+        if not values[name] > 0:
+            raise ProbiasError(f"{name} is {values[name]}, not positive")
     return values
 
 

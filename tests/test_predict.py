@@ -190,6 +190,22 @@ def test_design_with_a_core_of_two_units_fails(simulation_netlist):
         predict.read_design(text)
 
 
+@pytest.mark.parametrize("fingers, fails", [("nf=1.0", False), ("nf=2", True)])
+def test_design_reads_the_finger_count_as_a_number(simulation_netlist, fingers, fails):
+    text = simulation_netlist.read_text().replace("XMT vs vb vtop vtop sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1",
+                                                   f"XMT vs vb vtop vtop sky130_fd_pr__pfet_01v8 L=2 W=20 {fingers}")
+    if fails:
+        with pytest.raises(ProbiasError, match="a tail device has more than one finger"):
+            predict.read_design(text)
+    else:
+        assert predict.read_design(text)["tail"][3] == 32
+
+
+def test_supply_not_positive_fails():
+    with pytest.raises(ProbiasError, match="vdd is 0.0, not positive"):
+        predict.read_conditions(linrange.DECK.read_text(), ".param vdd=0\n")
+
+
 def test_design_without_a_tail_fails(simulation_netlist):
     text = "\n".join(line for line in simulation_netlist.read_text().splitlines() if not line.startswith("XMT"))
     with pytest.raises(ProbiasError, match="no tail device"):
@@ -309,6 +325,14 @@ def test_drain_table_reproduces_a_weak_inversion_device():
     assert table.gate_for(expected, 0.0123) == pytest.approx(0.40125, abs=1e-6)
     with pytest.raises(ProbiasError, match="outside the table"):
         table(0.95, 0.1)
+
+
+def test_gate_for_a_diode():
+    # gate and drain at one voltage
+    table = weak_inversion_table()
+    assert table.gate_for(float(table(0.5, 0.5))) == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(ProbiasError, match="no gate voltage"):
+        table.gate_for(1e3 * float(table(table.gates[-1], table.gates[-1])))
 
 
 def test_replica_gate_stays_inside_the_table_at_a_high_common_mode():
