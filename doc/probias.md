@@ -169,7 +169,7 @@ The fault `beta_inverted` (`tests/faults/beta_inverted.patch`) makes the tool ta
 
 ### Failures
 
-`predict` exits with an error, which `signoff` counts as a failed run, when an environment variable of the bench is missing, when the schematic netlist or the converted deck is not built, when a group of devices is missing, mixes unit sizes or has more than one finger, when the deck lacks `iref`, V_CM or the drains' voltage or shifts the inputs other than once, when the fits have no row for the corner, when ngspice fails or a table file is missing, garbled, short or off its grid, when a bias falls outside a table, when MR would carry no current, when the sink and the diode do not settle, when KCL has no solution inside the tables, and when a sweep of the cell is missing or garbled or a simulated V_L or V_5% is zero.
+`predict` exits with an error, which `signoff` counts as a failed run, when an environment variable of the bench is missing, when the schematic netlist or the converted deck is not built, when a group of devices is missing, mixes unit sizes or has more than one finger, when the deck lacks `iref`, V_CM or the drains' voltage, gives `iref` or the supply at or below zero, or shifts the inputs other than once, when the fits have no row for the corner, when ngspice fails or a table file is missing, garbled, short or off its grid, when a bias falls outside a table, when MR would carry no current, when the sink and the diode do not settle, when KCL has no solution inside the tables, and when a sweep of the cell is missing or garbled or a simulated V_L or V_5% is zero.
 
 ## Checks
 
