@@ -301,10 +301,12 @@ def predict(design, conditions, row, folder, header, temp_c, simulated):
     ut = float(row["ut_mv"]) * 1e-3
 
     # predicted sweeps on the simulated grid, measured as the bench measures
-    sweeps, measured = {}, {}
+    sweeps, measured, balance = {}, {}, {}
     for mode in MODES:
-        current, _, _ = pair_currents(design, conditions, state, pair, tail, simulated[mode]["v-sweep"], mode)
-        sweeps[mode] = predicted_sweep(simulated[mode]["v-sweep"], current, state)
+        x = simulated[mode]["v-sweep"]
+        current, first, _ = pair_currents(design, conditions, state, pair, tail, x, mode)
+        sweeps[mode] = predicted_sweep(x, current, state)
+        balance[mode] = float(first[zero_index(x)])
         measured[mode] = (linrange.measure(sweeps[mode]), linrange.measure(simulated[mode]))
     predicted = linrange.figures(measured["ohmic"][0], measured["saturated"][0], state["k"])
     observed = linrange.figures(measured["ohmic"][1], measured["saturated"][1], state["k"])
@@ -318,8 +320,7 @@ def predict(design, conditions, row, folder, header, temp_c, simulated):
         v5_sim, v5_pred = observed[f"v5_{mode}_mv"] * 1e-3, predicted[f"v5_{mode}_mv"] * 1e-3
 
         # closed form with κ_eff at one input device's predicted density at balance
-        _, balance, _ = pair_currents(design, conditions, state, pair, tail, [0.0], mode)
-        density = float(balance[0]) / squares(design["pair"])
+        density = balance[mode] / squares(design["pair"])
         kappa = fit.kappa_eff(row, density)
         vl_closed, v5_closed, gm_closed = closed_form(state, mode, kappa, ut, x)
         curves[mode] = (x, gm_simulated, gm_predicted, gm_closed)

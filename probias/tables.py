@@ -7,9 +7,9 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from probias import ProbiasError
+from probias.fit import BOLTZMANN_OVER_CHARGE
 from probias.spice import run_ngspice
 
-BOLTZMANN_OVER_CHARGE = 8.617333e-5
 SIGN = {"n": 1, "p": -1}
 CURRENT_FLOOR = 1e-18
 
