@@ -1,6 +1,6 @@
 # ohmic_amp
 
-`ohmic_amp` is a two-stage rail-to-rail amplifier for microwatt sensor and audio front ends. Its input stage is the ohmic-biased pFET pair `ohmic_pair`, whose linear range is three times that of a pair with a saturated tail. The pair's drains fold into a cascoded summing stage, which also holds a Monticelli class-AB control and drives the gates of a common-source pFET and nFET output pair. One Miller capacitor returns from `out` into the source of the output branch's nFET cascode. Every bias is mirrored from the current at `ibias`.
+`ohmic_amp` is a two-stage rail-to-rail amplifier for microwatt sensor and audio front ends. Its input stage is the ohmic-biased pFET pair `ohmic_pair`. The weak-inversion closed form gives that pair three times the V_L of a pair with a saturated tail. On the extracted pair the ratio is 2.3 to 2.6 for V_L and 4.6 to 5.8 for V_5% (`signoff run` of 2026-12-24, user guide of `ohmic_pair`, Results). The pair's drains fold into a cascoded summing stage, which also holds a Monticelli class-AB control and drives the gates of a common-source pFET and nFET output pair. One Miller capacitor returns from `out` into the source of the output branch's nFET cascode. Every bias is mirrored from the current at `ibias`.
 
 You do not draw this cell by hand. `python -m probias size` sizes it into `design/ohmic_amp.json`, and `python -m probias emit` draws `xschem/ohmic_amp.sch` and its symbol from that file (see the user guide of `probias`). `make` runs both. The cell has no layout yet, so `signoff` holds only its schematic to the specification, and every binding row of the amplifier stands in `signoff/pending`.
 
@@ -128,18 +128,20 @@ The followers' output sits at their input common mode, so the loop, iq, offset, 
 
 The rows hold the schematic until the layout exists, as `ROW/schematic` in `signoff`. In the `signoff run` of 2026-12-25 (four cores, on the schematic, the design as committed) the binding rows were met at all 13 corners, `mc_yield` with 40 of 40 samples, and the three stretch rows that it measures.
 
-| Row | Limit | Worst figure | Worst corner |
-|---|---|---|---|
-| `gain` | at least 70 dB | 90.43 dB | ff 85 °C 1.5 V |
-| `ugb` | at least 100 kHz | 123.8 kHz | ss 85 °C 1.5 V |
-| `phase_margin` | at least 55° | 64.20° | ff −40 °C 1.5 V |
-| `quiescent_current` | at most 12 µA at 1.8 V | 4.65 µA | ff 85 °C 1.8 V |
-| `swing_high` | at most 150 mV | 1.18 mV | ss −40 °C 1.5 V |
-| `swing_low` | at most 150 mV | 2.79 mV | ss 85 °C 1.5 V |
-| `mc_yield` | at least 0.95 (38 of 40) at ss −40 °C 1.5 V | 1.0 (40 of 40) | |
-| `offset_sigma` (stretch) | at most 3 mV σ, 40 samples at tt | 2.70 mV | tt 27 °C 1.8 V |
-| `thd` (stretch) | at most −60 dB at 1 kHz, 1 Vpp | −60.73 dB | ss −40 °C 1.5 V |
-| `psrr` (stretch) | at least 60 dB at 1 kHz | 64.82 dB | ss −40 °C 1.5 V |
+| Row | Limit | Load | Worst figure | Worst corner |
+|---|---|---|---|---|
+| `gain` | at least 70 dB | into 10 pF alone | 90.43 dB | ff 85 °C 1.5 V |
+| `ugb` | at least 100 kHz | into 10 pF alone | 123.8 kHz | ss 85 °C 1.5 V |
+| `phase_margin` | at least 55° | into 10 pF alone | 64.20° | ff −40 °C 1.5 V |
+| `quiescent_current` | at most 12 µA at 1.8 V | into 10 pF alone, no signal | 4.65 µA | ff 85 °C 1.8 V |
+| `swing_high` | at most 150 mV | into 20 kΩ to VDD/2 | 1.18 mV | ss −40 °C 1.5 V |
+| `swing_low` | at most 150 mV | into 20 kΩ to VDD/2 | 2.79 mV | ss 85 °C 1.5 V |
+| `mc_yield` | at least 0.95 (38 of 40) at ss −40 °C 1.5 V | into 10 pF alone for gain, UGB and phase margin, into 20 kΩ to VDD/2 and 10 pF for the gaps | 1.0 (40 of 40) | |
+| `offset_sigma` (stretch) | at most 3 mV σ, 40 samples at tt | into 10 pF alone | 2.70 mV | tt 27 °C 1.8 V |
+| `thd` (stretch) | at most −60 dB at 1 kHz, 1 Vpp | into the 100 kΩ feedback resistors and 10 pF | −60.73 dB | ss −40 °C 1.5 V |
+| `psrr` (stretch) | at least 60 dB at 1 kHz | into 10 pF alone | 64.82 dB | ss −40 °C 1.5 V |
+
+With 20 kΩ to VDD/2 and the output at mid-supply, the small-signal open-loop gain falls under 70 dB, because each output device then carries only its rest current.
 
 The plan's assumptions held: the UGB is least at 85 °C (123.8 kHz at ss 85 °C 1.5 V, against the 130.3 kHz that the tool sized from the closed form), and the phase margin is least at ff −40 °C. At ss −40 °C 1.5 V, where the pFET side of the class-AB control starves, the same run gave 100.9 dB, 133.4 kHz, 70.53°, 1.18 mV and 1.64 mV, so gain, loop and swing hold with the nFET side alone. The plan's probe, with its Miller capacitors on the output gates, lost its margin there (DR26). THD and PSRR are least there too, where the output hands over with the pFET side nearly off (see Class-AB headroom). With 20 kΩ in place of 100 kΩ in the thd bench (`signoff sim ... thd --at rfb=20k`, 2026-12-25, on an earlier design whose fold carried 1.3 times I_b,sat) the THD there was −51.2 dB, because the output then carries ±25 µA across the hand-over.
 

@@ -1,6 +1,6 @@
 # ohmic_pair
 
-`ohmic_pair` is the input cell of `ohmic_amp`. It contains a pFET differential pair (M1, M2) whose tail MT runs in the ohmic region, and the bias that holds the tail's saturation current at I_b,sat = 4·I_t, where I_t is the current of the pair's replica MR scaled up by k. At that ratio the pair's transconductance is maximally flat, and its linear range is V_L = (U_T/κ)(I_b,sat/I_t + 2) = 6·U_T/κ, three times that of a pair with a saturated tail. The cell takes a 37.5 nA reference at `iref` and draws 513.5 nA from `vdd` at tt 27 °C 1.8 V, of which 485.6 nA, the sum of the tail, replica and I_b,sat branches, flows through the rail driver MV (`make op` of 2026-12-24, `iref` not counted).
+`ohmic_pair` is the input cell of `ohmic_amp`. It contains a pFET differential pair (M1, M2) whose tail MT runs in the ohmic region, and the bias that holds the tail's saturation current at I_b,sat = 4·I_t, where I_t is the current of the pair's replica MR scaled up by k. At that ratio the pair's transconductance is maximally flat. In the weak-inversion closed form its linear range is V_L = (U_T/κ)(I_b,sat/I_t + 2) = 6·U_T/κ, three times that of a pair with a saturated tail. On the extracted cell the V_L ratio is 2.3 to 2.6 over the 13 corners and both common modes of the linrange testbench (`signoff run` of 2026-12-24, see Results). The cell takes a 37.5 nA reference at `iref` and draws 513.5 nA from `vdd` at tt 27 °C 1.8 V, of which 485.6 nA, the sum of the tail, replica and I_b,sat branches, flows through the rail driver MV (`make op` of 2026-12-24, `iref` not counted).
 
 MT, MD and MR share one rail, `vtop`, and one n-well, which is tied to `vtop`. MR has its gate at `vcm` and carries a fixed current, so `vtop` sits exactly one V_SG(MR) above the common mode. MD is a diode that carries the 4·I_t sink, and MT shares its gate `vb`. With the pair at balance MT runs with a V_SD of about 10 mV, and the tail carries I_b,sat/3. The rail driver MV supplies the tail's signal current, which rises to I_b,sat when the pair switches fully.
 
